@@ -1,5 +1,5 @@
 * lpw_mirror: switched-ratio PMOS mirror, I_INT always on, I_RST while boost
-.subckt lpw_mirror vdda vss ibias vc boost boost_b
+.subckt lpw_mirror vdda vss ibias vc boost boost_b starve
 * units: W 4 um, L 4 um, 16 um2 of gate for sigma(ratio) under 3.4 %
 * and weak inversion at 50 nA, so the gate line recovers with tau near 1 us
 
@@ -11,7 +11,11 @@ xmref ibias ibias vdda vdda sg13_lv_pmos w=4u l=4u ng=1
 xmint vc ibias vdda vdda sg13_lv_pmos w=4u l=4u ng=1
 + as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* boost legs, 23 units, so I_RST/I_INT = 24
+* starving leg of the detector, about 50 nA
+xmstarve starve ibias vdda vdda sg13_lv_pmos w=4u l=4u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* boost legs, 32 units, so I_RST/I_INT = 33 and the trip charge sits near 120 fC
 * separate instances, so every unit gets its own mismatch draw
 xmboost1 bst ibias vdda vdda sg13_lv_pmos w=4u l=4u ng=1
 + as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -58,6 +62,24 @@ xmboost21 bst ibias vdda vdda sg13_lv_pmos w=4u l=4u ng=1
 xmboost22 bst ibias vdda vdda sg13_lv_pmos w=4u l=4u ng=1
 + as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmboost23 bst ibias vdda vdda sg13_lv_pmos w=4u l=4u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmboost24 bst ibias vdda vdda sg13_lv_pmos w=4u l=4u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmboost25 bst ibias vdda vdda sg13_lv_pmos w=4u l=4u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmboost26 bst ibias vdda vdda sg13_lv_pmos w=4u l=4u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmboost27 bst ibias vdda vdda sg13_lv_pmos w=4u l=4u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmboost28 bst ibias vdda vdda sg13_lv_pmos w=4u l=4u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmboost29 bst ibias vdda vdda sg13_lv_pmos w=4u l=4u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmboost30 bst ibias vdda vdda sg13_lv_pmos w=4u l=4u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmboost31 bst ibias vdda vdda sg13_lv_pmos w=4u l=4u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmboost32 bst ibias vdda vdda sg13_lv_pmos w=4u l=4u ng=1
 + as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * drain switch of the boost legs
