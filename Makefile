@@ -11,6 +11,7 @@ CORNER ?= tt
 all: rtl
 
 include mk/rtl.mk
+include mk/crossings.mk
 
 # one bench at one corner
 bench: all

@@ -29,8 +29,10 @@ The last column names the bench, row or fault that now covers it.
        trip when fast and hot, so the pd-side switch device is not suppressed
        and the channel is off by tens of percent at 100 pA.
      - blocks linearity at ff_1p32v_70c
-     - The sensing transistor is at minimum length (0.13 um), which keeps pd
-       above 0.2 V at the trip at ff_1p32v_70c.
+     - The sensing transistor is at minimum length (0.13 um), for the
+       highest threshold. At 1 um wide pd stayed above 0.2 V at the trip at
+       ff_1p32v_70c. At 3.5 um (finding 14) it is near 0.15 V, and the
+       leakage it lets through is checked against the linearity budget.
      - transfer prints pd_trip_mv and pd_leak_pa at every corner; linearity
    * - 3
      - The switch leakage was estimated one to two decades low. A long
@@ -104,8 +106,10 @@ The last column names the bench, row or fault that now covers it.
      - With a ratio of 33 and moderate inversion the trip charge is about
        158 fC, 1 % inside the limit of trip_charge.
      - risks trip_charge
-     - The ratio is set to 24, at the low end of 24 to 33, which puts the
-       trip charge near 115 fC at typical.
+     - The ratio was first set to 24, which put the trip charge near 115 fC
+       at typical. Once the sensing transistor was widened into weak
+       inversion (finding 14) the swing lost its moderate-inversion excess,
+       and the ratio went back to 33 for about 123 fC.
      - trip_charge; convert_typical
    * - 12
      - A 12 to 14 ms transient at a 10 ns step needs about 1.4 million points.
@@ -113,3 +117,77 @@ The last column names the bench, row or fault that now covers it.
      - Long transients take their maximum step from the slope of pd (about
        1 mV a step).
      - faint; the CI wall time is recorded with each landing
+
+Review of the first cut
+-----------------------
+
+The first cut was then read as built (netlists, benches and waveforms of pd,
+vc and trip at three corners), and its controller was run in Icarus with trip
+held high from reset. The changed parts of the plan were read by one reviewer
+who had no part in them and ran no simulation. Each finding was fixed in the
+plan, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Light above about 150 nA trips the detector before the first counted
+       sample, so the capture never arms and the conversion ends at 65,535
+       with timeout set. Bright light reads as dark.
+     - wrong output at the bright end
+     - Before arming, two consecutive high samples end the conversion with an
+       over-range flag. timeout is set by the counter's overflow alone.
+     - logic bench over-range case; the bright bench (a 2 uA conversion on
+       transistors)
+   * - 14
+     - The sensing transistor at 1/0.13 um had g_m/I_D at I_RST of 0.79 of
+       its value at I_INT at typical and 0.74 at ss_1p08v_0c, near an
+       inversion coefficient of 0.36, so part of the swing followed the
+       device's beta and not the current ratio.
+     - risks the cancellation of threshold and mirror gain
+     - The sensing transistor is 3.5/0.13 um and the ratio is 33. g_m/I_D at
+       I_RST is at least 0.87 of its I_INT value at every corner, and the
+       extra leakage at the lower trip level stays inside its share of the
+       linearity budget.
+     - sense_op (gmid_ratio) at the three corners; transfer (pd_trip_mv,
+       pd_leak_pa, linearity)
+   * - 15
+     - With rst_sw and boost_sw swapped into lpw_driver, the 10 nA
+       conversions shorten to about 41 counts at ss_1p08v_0c. A channel deck
+       that steps the light at a fixed time then finds the channel out of
+       reset at the step and quits, so the fault voids the run.
+     - blocks the model's circuit fault
+     - The model bench runs the channel at 10 nA and at 1 nA as two ngspice
+       processes, so no run depends on the length of a conversion.
+     - the swap fault's entry (fails model_codes)
+   * - 16
+     - A model fitted at 1 nA and 10 nA returns the block's own figures where
+       model_codes and model_time compare, so neither row can fail for an
+       error in the model.
+     - risks model_codes and model_time
+     - The fit uses 316 pA and 3.16 nA (and 100 pA for a third point), never
+       1 nA or 10 nA, and the leakage comes from an operating point at the
+       trip level.
+     - model_codes and model_time, as predictions
+   * - 17
+     - After arming, the controller captures on the first high sample, so a
+       100 ns glitch over edge 16 at 1 nA gives code 17. The plan said that a
+       single high sample changes nothing.
+     - minor (text of the plan)
+     - A lone high sample is ignored only before arming. After arming it is
+       the capture.
+     - logic bench glitch cases before and after arming
+   * - 18
+     - Below about 14 pA (12.3 pA at ss, 15.3 pA at ff) a conversion outlasts
+       the 16-bit counter, so a transfer curve through lpw_control cannot
+       reach 10 pA.
+     - minor
+     - The faint end of the model's transfer curve is its time with the
+       counter left out, and the datasheet says so.
+     - the model's transfer-curve record
