@@ -8,9 +8,10 @@ CORNER ?= tt
 
 .PHONY: all bench channel signoff pytest test readme clean
 
-all: rtl
+all: rtl layout
 
 include mk/rtl.mk
+include mk/layout.mk
 include mk/crossings.mk
 
 # one bench at one corner

@@ -53,3 +53,60 @@ state on each edge and Icarus counted two rising edges, which put edge 0 at
 8.25 us instead of 16.38 us. Both thresholds are now at vddd/2. The other
 co-simulation traps (a lowercased path in ``sim_args``, the start-up state of
 the outputs) are described in benches/cosim/README.md.
+
+Sensing transistor out of weak inversion at I_RST
+-------------------------------------------------
+
+At 1/0.13 um the sensing transistor carried I_RST at an inversion coefficient
+near 0.36. The sense_op bench gave g_m/I_D at I_RST of 0.790, 0.740 and 0.827
+of its value at I_INT (tt, ss_1p08v_0c, ff_1p32v_70c), so part of the swing
+followed the device's beta and not the current ratio. Widening it moves both
+currents deeper into weak inversion, but it also lowers V_GS and with it pd at
+the trip, where the reset switch's leakage grows as exp(-V_pd/UT). Runs of
+sense_op and transfer on the schematic (``signoff sim signoff/lipwmfront.toml
+BENCH --corner C``) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - W (um), ratio
+     - g_m/I_D ratio at ss_1p08v_0c
+     - pd at the trip, ff_1p32v_70c (mV)
+     - pd leakage there (pA)
+     - trip charge at tt (fC)
+   * - 1, 24
+     - 0.740
+     - 220
+     - 0.98
+     - 114.6
+   * - 3, 24
+     - 0.890
+     - 162.8
+     - 5.12
+     - 110.8
+   * - 3, 33
+     - 0.857
+     - not run
+     - not run
+     - 122.9
+   * - 3.5, 33
+     - 0.874
+     - 153.8
+     - 6.59
+     - 122.8
+   * - 4, 33
+     - 0.887
+     - 146.0
+     - 8.23
+     - not run
+
+The swing lost its moderate-inversion excess when the device was widened, so
+the trip charge fell to about 111 fC at a ratio of 24, and the ratio went back
+to 33 (32 boost units). A higher I_RST pushes the device up the inversion
+curve again, so the width was chosen at the ratio of 33. At 4 um the leakage
+costs 1.5 % at 100 pA at ff_1p32v_70c (charge at 100 pA against 316 pA), the
+whole of its share of the linearity budget. We chose 3.5 um, which keeps
+g_m/I_D at I_RST at 0.874 or more of its I_INT value and costs 1.15 %. pd at
+the trip at ff_1p32v_70c is now about 154 mV, below the 0.2 V of the first
+plan, and its leakage of 6.6 pA is above that plan's 1.5 pA line, because the
+line assumed a 1 um device. Linearity there is 2.26 %.

@@ -92,7 +92,60 @@ def pin(cell, layer, name, x1, y1, x2, y2):
     cell.shapes(layout.layer(*TEXT[layer])).insert(db.Text(name, db.Trans(shape.center())))
 
 
-def merged(cell, layer):
-    """Metal of one layer in a cell and below it, as a region."""
+def contacts(cell, cut, x1, y1, x2, y2, pitch=0.4):
+    """A row of cuts along the long side of a box, centred in it."""
+    size = CONT_SIZE if cut == CONT else VIA_SIZE
+    length, along_x = (x2 - x1, True) if x2 - x1 >= y2 - y1 else (y2 - y1, False)
+    count = max(1, int((length - size) // pitch) + 1)
+    start = -(count - 1) * pitch / 2
+    for index in range(count):
+        offset = start + index * pitch
+        if along_x:
+            x, y = (x1 + x2) / 2 + offset, (y1 + y2) / 2
+        else:
+            x, y = (x1 + x2) / 2, (y1 + y2) / 2 + offset
+        cell.shapes(cell.layout().layer(*cut)).insert(square(x, y, size))
+
+
+def substrate_ring(cell, x1, y1, x2, y2, width=0.3):
+    """Closed ptap ring on Activ, pSD, Cont and Metal1; (x1, y1, x2, y2) is its outer edge."""
+    inner = (x1 + width, y1 + width, x2 - width, y2 - width)
+    outer = db.Region(box(x1, y1, x2, y2)) - db.Region(box(*inner))
     layout = cell.layout()
-    return db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
+    cell.shapes(layout.layer(*ACTIV)).insert(outer)
+    cell.shapes(layout.layer(*METAL1)).insert(outer)
+    cell.shapes(layout.layer(*PSD)).insert(outer.sized(30))
+
+    # corner cuts belong to the horizontal sides
+    margin = 0.07
+    contacts(cell, CONT, x1 + margin, y1, x2 - margin, y1 + width)
+    contacts(cell, CONT, x1 + margin, y2 - width, x2 - margin, y2)
+    contacts(cell, CONT, x1, y1 + width + 0.2, x1 + width, y2 - width - 0.2)
+    contacts(cell, CONT, x2 - width, y1 + width + 0.2, x2, y2 - width - 0.2)
+
+
+def nwell_tap(cell, x1, y1, x2, y2):
+    """N+ tap; the caller draws the n-well around it."""
+    # We draw the tap by hand because the kit's ntap1 adds nBuLay, which must be 1 um wide
+    # and is kept far from other wells and diffusion (NBL rules).
+    rect(cell, ACTIV, x1, y1, x2, y2)
+    rect(cell, METAL1, x1, y1, x2, y2)
+    contacts(cell, CONT, x1, y1 + 0.07, x2, y2 - 0.07, pitch=0.34)
+
+
+def write(cell, pins, path, layers=None):
+    """Flattens a block, labels its ports (on Metal2 unless layers says otherwise) and writes it alone."""
+    layout = cell.layout()
+    cell.flatten(-1, True)
+    for name, pin_box in pins.items():
+        layer = (layers or {}).get(name, METAL2)
+        cell.shapes(layout.layer(*PIN[layer])).insert(pin_box)
+        cell.shapes(layout.layer(*TEXT[layer])).insert(db.Text(name, db.Trans(pin_box.center())))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.add_cell(cell.cell_index())
+    layout.write(str(path), options)
+    size = cell.bbox()
+    width, height = size.width() / UM, size.height() / UM
+    print(f"{cell.name}: {width:.2f} x {height:.2f} um, {width * height:.1f} um2")
+

@@ -5,10 +5,4 @@ xswitch pd vc rst vdda vss lpw_switch
 xmirror vdda vss ibias vc boost boost_b starve lpw_mirror
 xdetector vdda vss vc starve trip lpw_detector
 
-* estimated wire loads
-cwire_pd pd vss 10f
-cwire_pd_gate pd_gate vss 5f
-cwire_vc vc vss 5f
-cwire_ibias ibias vss 20f
-cwire_trip trip vss 2f
 .ends lpw_core
