@@ -110,3 +110,22 @@ g_m/I_D at I_RST at 0.874 or more of its I_INT value and costs 1.15 %. pd at
 the trip at ff_1p32v_70c is now about 154 mV, below the 0.2 V of the first
 plan, and its leakage of 6.6 pA is above that plan's 1.5 pA line, because the
 line assumed a 1 um device. Linearity there is 2.26 %.
+
+Layout rules met while drawing lpw_core
+---------------------------------------
+
+Three rules of the kit's DRC deck failed on first drafts of the layout, and
+the NBL rules were kept clear by a choice of tap:
+
+- LU.a: with n-well ties only along the top and the sides of the mirror
+  array, its middle rows sat more than 20 um from a tie. The tie ring now
+  closes along the bottom of the array as well.
+- pSD.b: the pSD boxes that the pmos PCell draws around neighbouring 4/4 um
+  units were 0.06 um apart. Every row now has one pSD strip across all its
+  units.
+- M1.d: one Metal1 pad in the input pair was under the 0.09 um2 minimum area
+  and was enlarged.
+- NBL rules: the kit's ntap1 draws nBuLay, which must be 1 um wide and keep
+  its distance from other wells and diffusion. The mirror's ring uses ntap1
+  at 1 um, and the small wells of the guard PMOS and the detector have taps
+  drawn from Activ, Cont and Metal1 instead.

@@ -11,3 +11,9 @@ build/gds/lpw_core.gds: $(LAYOUT_SOURCES)
 	@mkdir -p build/gds
 	$(KLAYOUT) -r layout/lpw_core.py
 	$(KLAYOUT) -r layout/picture.py
+
+# wiring capacitance of the main nets, from the last run of the lpw_core configuration
+.PHONY: wiring
+wiring:
+	$(PYTHON) scripts/net_caps.py build/signoff/lipwmfront_core/netlists/lpw_core.spice \
+	  pd pd_gate vc xmirror_bst ibias starve trip

@@ -1,0 +1,2 @@
+* garbled
+Cw0 pd vss 4.5x-16
