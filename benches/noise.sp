@@ -2,14 +2,33 @@
 .include spice/lpw_core.sp
 .include spice/lipwmfront.sp
 
+* level and net current of pd where the detector's first stage sits at its threshold
+.param pd_hold=0.3
+.param i_hold=0
+
 * supplies
 vdda vdda 0 {vdd}
 vss vss 0 0
 
+* held copy: pd from a swept source, to find that level and current
+vhold pd_held 0 0.3
+ibias_held ibias_held 0 50n
+rbias_held ibias_held 0 1g
+vrst_held rst_held 0 0
+vboost_held boost_held 0 0
+xcore_held vdda vss pd_held pd_held ibias_held rst_h boost_h boost_b_h trip_held lpw_core
+xdriver_held vdda vss rst_held boost_held rst_h boost_h boost_b_h lpw_driver
+cwire_rst_held rst_h vss 5f
+cwire_boost_held boost_h vss 3f
+cwire_boost_b_held boost_b_h vss 3f
+ctrip_held trip_held 0 5f
+
 * integration operating point, lipwmfront with the pd join opened
-* photodiode at 1 nA, noiseless here, because its shot noise belongs to the sensor
+* pd is held at the threshold level by a current equal to what its devices put in there,
+* so it stays a high-impedance node; the photodiode's shot noise belongs to the sensor
 cpd_int pd_int 0 1p
-ipd_int pd_int 0 1n
+ihold pd_int 0 {i_hold}
+.nodeset v(pd_int)={pd_hold}
 ibias_int ibias_int 0 50n
 rbias_int ibias_int 0 1g
 vrst_int rst_int 0 0
@@ -25,14 +44,6 @@ ctrip_int trip_int 0 5f
 * every noise source then refers to the sense gate through the real gain
 vnoise_in gate_int pd_int dc 0 ac 1
 
-* servo far below 1 Hz, holding the detector's first stage at its threshold
-* so vc sits at the trip point whatever the leakage on pd
-vmid vmid 0 {vdd/2}
-gerror 0 servo xcore_int.xdetector.out1 vmid 1
-cservo servo 0 1e9
-rservo servo 0 1e15 noisy=0
-gservo pd_int 0 servo 0 1n
-
 * reset operating point
 cpd_rst pd_rst 0 1p
 ipd_rst pd_rst 0 1n
@@ -43,14 +54,30 @@ vboost_rst boost_rst 0 {vddd}
 xrst vdda vss pd_rst ibias_rst rst_rst boost_rst trip_rst lipwmfront
 ctrip_rst trip_rst 0 5f
 
+.csparam vmid={vdd/2}
+
 .control
 set num_threads=1
 let integration_uv = 0
 let reset_uv = 0
+
+* threshold level of pd, and the current its devices put in there
+dc vhold 0 0.7 1m
+meas dc pd_level when v(xcore_held.xdetector.out1)=vmid
+meas dc pd_current find i(vhold) at=pd_level
+if pd_level < 0
+  echo "the detector's first stage never reached its threshold"
+  quit 1
+end
+alterparam pd_hold=$&pd_level
+alterparam i_hold=$&pd_current
+reset
+
 op
 let vc_op_mv = 1000*v(xcore_int.vc)
 let pd_op_mv = 1000*v(pd_int)
-print vc_op_mv pd_op_mv
+let out1_error_mv = 1000*(v(xcore_int.xdetector.out1) - vmid)
+print vc_op_mv pd_op_mv out1_error_mv
 
 noise v(xcore_int.xdetector.out1) vnoise_in dec 20 1 100k
 let integration_uv[0] = 1e6*inoise_total

@@ -129,3 +129,22 @@ the NBL rules were kept clear by a choice of tap:
   its distance from other wells and diffusion. The mirror's ring uses ntap1
   at 1 um, and the small wells of the guard PMOS and the detector have taps
   drawn from Activ, Cont and Metal1 instead.
+
+Noise bench lost its operating point
+------------------------------------
+
+The noise bench first held the integration point with a servo: a 1 S
+transconductor into 1e9 F and 1e15 Ohm, feeding a current into pd. Without
+the estimated wire loads on lpw_core, its operating point at ss_1p08v_0c
+failed on the schematic (gmin and source stepping failed, then the transient
+operating point). Bounding the servo current made the schematic converge and
+the extracted core fail at the same corner, and node sets found false
+solutions with vc at the rail. The loop's DC gain of about 1e6 leaves Newton
+too many ways to go wrong. The bench now sweeps pd on a held copy of the
+channel, finds the level at which the detector's first stage crosses vdd/2
+and the net current that the devices put into pd there, and holds the
+integration copy with a current source of that value and a node set at that
+level. pd stays a high-impedance node at every frequency of the analysis.
+On both netlists the three corners then converge, and the totals agree with
+the servo's where it converged (103.3, 127.6 and 156.2 uV on the extracted
+core, ``signoff sim signoff/lipwmfront.toml noise --corner C``).

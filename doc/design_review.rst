@@ -98,9 +98,11 @@ The last column names the bench, row or fault that now covers it.
      - A fixed 1 TOhm hold puts pd 85 to 145 mV off the trip point at
        ff_1p32v_70c, so the noise is referred through the wrong gain.
      - risks noise
-     - A servo far below 1 Hz holds the detector's first stage at its
-       threshold, and the noise is referred to the sense gate through the
-       real gain. The photodiode's own shot noise is stated apart.
+     - pd is held where the detector's first stage sits at its threshold,
+       by a current equal to what its devices put into pd there (found by a
+       DC sweep of a held copy), and the noise is referred to the sense gate
+       through the real gain. The photodiode's own shot noise is stated
+       apart.
      - noise prints vc_op_mv beside total_uv at every corner
    * - 11
      - With a ratio of 33 and moderate inversion the trip charge is about
