@@ -102,12 +102,4 @@ def draw(layout):
 
 if __name__ == "__main__":
     layout = parts.new_layout()
-    top = draw(layout)
-    top.flatten(-1, True)
-    GDS.parent.mkdir(parents=True, exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.add_cell(top.cell_index())
-    layout.write(str(GDS), options)
-    size = top.bbox()
-    width, height = size.width() / parts.UM, size.height() / parts.UM
-    print(f"lpw_core: {width:.2f} x {height:.2f} um, {width * height:.0f} um2")
+    parts.write(draw(layout), {}, GDS)
