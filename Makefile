@@ -10,6 +10,10 @@ CORNER ?= tt
 
 all: rtl layout
 
+# commit of a run, and whether the tree had uncommitted changes; nothing when git can't tell
+record_commit = { git rev-parse --short HEAD && { git status --porcelain --untracked-files=no | grep -q . \
+  && echo "with uncommitted changes" || true; }; } > $(1) 2> /dev/null || true
+
 include mk/rtl.mk
 include mk/layout.mk
 include mk/crossings.mk
@@ -25,8 +29,7 @@ channel: all
 # every configuration, whole; exits non-zero on FAIL or ERROR
 signoff: all
 	@mkdir -p build/signoff
-	@{ git rev-parse --short HEAD && git status --porcelain --untracked-files=no | grep -q . && echo "with uncommitted changes"; } \
-	  > build/signoff/run_commit 2> /dev/null || true
+	@$(call record_commit,build/signoff/run_commit)
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config; \

@@ -12,7 +12,6 @@ GUARD = {"w": "0.15u", "l": "0.13u", "ng": 1}
 
 WIDTH = 5.86
 HEIGHT = 6.2
-RING = 0.3
 RING_TOP = 3.65
 RAIL = 0.8
 WIRE = 0.5

@@ -5,7 +5,6 @@ import klayout.db as db
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
-NSD = (7, 0)
 METAL1 = (8, 0)
 PSD = (14, 0)
 VIA1 = (19, 0)

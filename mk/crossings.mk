@@ -28,7 +28,7 @@ endef
 crossings: all
 	rm -rf $(CROSSINGS_DIR)
 	mkdir -p $(CROSSINGS_DIR)
-	{ git rev-parse --short HEAD; git status --porcelain --untracked-files=no | grep -q . && echo "with uncommitted changes" || true; } > $(CROSSINGS_DIR)/commit
+	$(call record_commit,$(CROSSINGS_DIR)/commit)
 	$(foreach crossing,$(CROSSINGS),$(foreach bench,transfer reset_loop,$(call crossing_run,$(bench),$(CROSSING_$(crossing)),$(crossing))))
 	$(foreach corner,$(SWING_CORNERS),$(call crossing_run,swing,--corner $(corner) --samples 40,$(corner)))
 	$(PYTHON) scripts/crossings.py $(CROSSINGS_DIR) signoff/lipwmfront.limits.toml $(NETLIST) > doc/crossings_$(NETLIST).rst

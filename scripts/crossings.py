@@ -47,15 +47,20 @@ def figures(log):
     return values
 
 
+def named(log, name):
+    """One figure of a run log, which must be there and finite."""
+    values = figures(log)
+    if name not in values or not math.isfinite(values[name]):
+        raise RunError(f"{log}: no figure {name}")
+    return values[name]
+
+
 def figure(folder, name):
     """The figure of the one run below folder."""
     logs = sorted(folder.glob("*/run.log"))
     if len(logs) != 1:
         raise RunError(f"{folder}: {len(logs)} run logs, expected one")
-    values = figures(logs[0])
-    if name not in values or not math.isfinite(values[name]):
-        raise RunError(f"{logs[0]}: no figure {name}")
-    return values[name]
+    return named(logs[0], name)
 
 
 def swing_spread(folder, samples):
@@ -63,12 +68,7 @@ def swing_spread(folder, samples):
     logs = sorted(folder.glob("*/run.log"))
     if len(logs) != samples:
         raise RunError(f"{folder}: {len(logs)} samples, expected {samples}")
-    swings = []
-    for log in logs:
-        values = figures(log)
-        if "swing_mv" not in values:
-            raise RunError(f"{log}: no figure swing_mv")
-        swings.append(values["swing_mv"])
+    swings = [named(log, "swing_mv") for log in logs]
     return statistics.stdev(swings) / statistics.mean(swings), min(swings), max(swings)
 
 
