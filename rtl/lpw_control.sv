@@ -5,6 +5,8 @@
 // (boost_sw) one clock later and counts clocks until the synchronised trip rises.
 // The count is then loaded into code with a one-cycle valid, or code saturates at
 // 65,535 with timeout set, and the next reset follows while start is high.
+// Light bright enough to trip the detector before the capture is armed ends the
+// conversion on two high samples in a row, with overrange set.
 module lpw_control #(
     parameter int RESET_CYCLES = 128
 ) (
@@ -17,6 +19,7 @@ module lpw_control #(
     output logic [15:0] code,
     output logic        valid,
     output logic        timeout,
+    output logic        overrange,
     output logic        pw
 );
 
@@ -58,12 +61,14 @@ module lpw_control #(
     logic [RESET_WIDTH-1:0] reset_count;
     logic [15:0]            count;
     logic                   low_seen;
+    logic                   high_seen;
     logic                   armed;
 
     logic reset_done;
     logic begin_conversion;
     logic sample_used;
     logic capture;
+    logic bright;
     logic overflow;
     logic finish;
 
@@ -72,8 +77,9 @@ module lpw_control #(
     assign begin_conversion = !converting && reset_done && start;
     assign sample_used      = converting && (count >= BLANK_COUNT);
     assign capture          = sample_used && armed && trip_sync;
+    assign bright           = sample_used && !armed && high_seen && trip_sync;
     assign overflow         = converting && (count == COUNT_MAX);
-    assign finish           = capture || overflow;
+    assign finish           = capture || bright || overflow;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -81,12 +87,14 @@ module lpw_control #(
             reset_count <= '0;
             count       <= '0;
             low_seen    <= 1'b0;
+            high_seen   <= 1'b0;
             armed       <= 1'b0;
         end else begin
             if (begin_conversion) begin
                 converting <= 1'b1;
                 count      <= '0;
                 low_seen   <= 1'b0;
+                high_seen  <= 1'b0;
                 armed      <= 1'b0;
             end else if (finish) begin
                 converting  <= 1'b0;
@@ -97,10 +105,11 @@ module lpw_control #(
                 reset_count <= reset_count + 1'b1;
             end
 
-            // Arming needs two low samples in a row
+            // Two low samples in a row arm the capture, two high ones end it as over-range
             if (sample_used && !armed) begin
-                low_seen <= !trip_sync;
-                armed    <= low_seen && !trip_sync;
+                low_seen  <= !trip_sync;
+                high_seen <= trip_sync;
+                armed     <= low_seen && !trip_sync;
             end
         end
     end
@@ -123,10 +132,11 @@ module lpw_control #(
     // Result registers
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            code    <= '0;
-            valid   <= 1'b0;
-            timeout <= 1'b0;
-            pw      <= 1'b0;
+            code      <= '0;
+            valid     <= 1'b0;
+            timeout   <= 1'b0;
+            overrange <= 1'b0;
+            pw        <= 1'b0;
         end else begin
             valid <= finish;
 
@@ -134,8 +144,9 @@ module lpw_control #(
             else if (finish)      pw <= 1'b0;
 
             if (finish) begin
-                code    <= count;
-                timeout <= !capture;
+                code      <= count;
+                timeout   <= !capture && !bright;
+                overrange <= bright;
             end
         end
     end

@@ -3,10 +3,10 @@
 // d_cosim wrapper for lpw_control. d_cosim connects bits by position and takes
 // each vector MSB first, so the bracketed lists of the instance line read in the
 // same order as these concatenations:
-// inputs [clk rst_n start trip], outputs [rst_sw boost_sw valid timeout pw code15 .. code0]
+// inputs [clk rst_n start trip], outputs [rst_sw boost_sw valid timeout overrange pw code15 .. code0]
 module lpw_control_cosim (
     input  wire [3:0]  inputs,
-    output wire [20:0] outputs
+    output wire [21:0] outputs
 );
 
     wire        clk;
@@ -18,15 +18,16 @@ module lpw_control_cosim (
     wire [15:0] code;
     wire        valid;
     wire        timeout;
+    wire        overrange;
     wire        pw;
 
     assign {clk, rst_n, start, trip} = inputs;
-    assign outputs = {rst_sw, boost_sw, valid, timeout, pw, code};
+    assign outputs = {rst_sw, boost_sw, valid, timeout, overrange, pw, code};
 
     lpw_control control (
         .clk(clk), .rst_n(rst_n), .start(start), .trip(trip),
         .rst_sw(rst_sw), .boost_sw(boost_sw), .code(code),
-        .valid(valid), .timeout(timeout), .pw(pw)
+        .valid(valid), .timeout(timeout), .overrange(overrange), .pw(pw)
     );
 
 endmodule

@@ -32,12 +32,13 @@ module tb_lpw_control;
     logic [15:0] code;
     logic        valid;
     logic        timeout;
+    logic        overrange;
     logic        pw;
 
     lpw_control dut (
         .clk(clk), .rst_n(rst_n), .start(start), .trip(trip),
         .rst_sw(rst_sw), .boost_sw(boost_sw), .code(code),
-        .valid(valid), .timeout(timeout), .pw(pw)
+        .valid(valid), .timeout(timeout), .overrange(overrange), .pw(pw)
     );
 
     // Short-reset instance for the timeout case
@@ -49,12 +50,13 @@ module tb_lpw_control;
     logic [15:0] short_code;
     logic        short_valid;
     logic        short_timeout;
+    logic        short_overrange;
     logic        short_pw;
 
     lpw_control #(.RESET_CYCLES(SHORT_RESET_CYCLES)) short_dut (
         .clk(clk), .rst_n(short_rst_n), .start(short_start), .trip(short_trip),
         .rst_sw(short_rst_sw), .boost_sw(short_boost_sw), .code(short_code),
-        .valid(short_valid), .timeout(short_timeout), .pw(short_pw)
+        .valid(short_valid), .timeout(short_timeout), .overrange(short_overrange), .pw(short_pw)
     );
 
     // Known outputs once rst_n has been applied

@@ -9,12 +9,12 @@ Bit order
 | vector | bits in d_cosim order |
 |---|---|
 | input | clk rst_n start trip |
-| output | rst_sw boost_sw valid timeout pw code15 ... code0 |
+| output | rst_sw boost_sw valid timeout overrange pw code15 ... code0 |
 
 Instance lines
 --------------
 
-benches/channel.sp holds the bridge models, the d_cosim instance and the .control lines that link the build into the run folder. The bench supplies `.param vddd=...`, and the bridge thresholds and levels follow it. trip comes from the detector at vdda levels, and vdda equals vddd at every corner, so one threshold serves. The model line of d_cosim is in lpw_control.inc, which `make rtl` copies beside the .vvp. The .control block must create the link named in sim_args before the first analysis, and both are relative to ngspice's working directory, the run folder. The code is read from the dac_bridge outputs half a clock after valid rises.
+benches/include/control_cosim.inc holds the bridge models and the d_cosim instance, and benches/include/channel_bench.inc the rest of the channel's surroundings, so the channel and bright benches and the model bench's channel runs share them. Each deck keeps the .control lines that link the build into the run folder. The bench supplies `.param vddd=...`, and the bridge thresholds and levels follow it. trip comes from the detector at vdda levels, and vdda equals vddd at every corner, so one threshold serves. The model line of d_cosim is in lpw_control.inc, which `make rtl` copies beside the .vvp. The .control block must create the link named in sim_args before the first analysis, and both are relative to ngspice's working directory, the run folder. The code is read from the dac_bridge outputs half a clock after valid rises.
 
 Timing
 ------
