@@ -17,6 +17,8 @@ record_commit = { git rev-parse --short HEAD && { git status --porcelain --untra
 include mk/rtl.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/datasheet.mk
+include mk/flow.mk
 
 # one bench at one corner
 bench: all
@@ -33,6 +35,7 @@ signoff: all
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config; \
+	  cp build/signoff/run_commit build/signoff/$$(basename $$config .toml)/run_commit; \
 	done
 
 pytest:
@@ -40,9 +43,19 @@ pytest:
 
 test: signoff rtl-test pytest
 
-# results table of the README from the last whole run
+# results tables of the README: signoff's own spec/table.md of the last whole run, copied in
+RUN_TABLES := $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config)))/spec/table.md)
+
 readme:
-	$(PYTHON) scripts/results_table.py build/signoff/lipwmfront README.md
+	@for table in $(RUN_TABLES); do test -s $$table || { echo "readme: no $$table; run make signoff first" >&2; exit 1; }; done
+	@test -s build/signoff/run_commit || { echo "readme: no commit recorded for the run" >&2; exit 1; }
+	@{ sed '/<!-- results table: begin -->/q' README.md; \
+	  echo; \
+	  echo "Copied by \`make readme\` from signoff's spec/table.md of \`make signoff\` at commit $$(paste -sd' ' build/signoff/run_commit)."; \
+	  for table in $(RUN_TABLES); do echo; echo "$$table:"; echo; cat $$table; done; \
+	  echo; \
+	  sed -n '/<!-- results table: end -->/,$$p' README.md; } > build/README.md.new
+	@mv build/README.md.new README.md
 
 clean:
 	rm -rf build spec

@@ -1,7 +1,0 @@
-# demo
-
-<!-- results table: begin -->
-old table
-<!-- results table: end -->
-
-after
