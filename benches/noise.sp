@@ -81,6 +81,8 @@ print vc_op_mv pd_op_mv out1_error_mv
 
 noise v(xcore_int.xdetector.out1) vnoise_in dec 20 1 100k
 let integration_uv[0] = 1e6*inoise_total
+* spectrum at pd for the datasheet, beside the run's log
+wrdata pd_noise_spectrum.txt noise1.inoise_spectrum
 * reset noise at pd, frozen when the switch opens
 noise v(pd_rst) vnoise_in dec 10 1 1g
 let reset_uv[0] = 1e6*onoise_total

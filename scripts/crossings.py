@@ -1,14 +1,12 @@
 #!/usr/bin/env python3
 """Table of the crossing runs of `make crossings`, as reStructuredText."""
 import argparse
-import math
 import pathlib
-import re
 import statistics
 import sys
 import tomllib
 
-FIGURE = re.compile(r"^(\w+)\s+=\s+(\S+)\s*$")
+from run_logs import RunError, figure, figures, named  # noqa: F401
 
 # crossing, its corner and the variable moved, in the order of the table
 CROSSINGS = [
@@ -26,41 +24,6 @@ COLUMNS = [
     ("reset_loop", "phase_margin_deg", "phase margin (deg)"),
 ]
 SWING_CORNERS = ["ss_1p08v_0c", "ff_1p32v_70c"]
-
-
-class RunError(Exception):
-    pass
-
-
-def figures(log):
-    """Every `name = number` line of an ngspice log; the last value of a name wins."""
-    if not log.is_file():
-        raise RunError(f"{log}: no run log")
-    values = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise RunError(f"{log}: {match.group(1)} is not a number: {match.group(2)}") from None
-    return values
-
-
-def named(log, name):
-    """One figure of a run log, which must be there and finite."""
-    values = figures(log)
-    if name not in values or not math.isfinite(values[name]):
-        raise RunError(f"{log}: no figure {name}")
-    return values[name]
-
-
-def figure(folder, name):
-    """The figure of the one run below folder."""
-    logs = sorted(folder.glob("*/run.log"))
-    if len(logs) != 1:
-        raise RunError(f"{folder}: {len(logs)} run logs, expected one")
-    return named(logs[0], name)
 
 
 def swing_spread(folder, samples):

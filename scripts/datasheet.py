@@ -1,0 +1,396 @@
+#!/usr/bin/env python3
+"""Tables and plots of doc/datasheet.rst, from a whole signoff run and the model's records."""
+import argparse
+import csv
+import math
+import pathlib
+import sys
+import tomllib
+
+from run_logs import RunError, named
+
+CORNERS = ["tt", "ss_1p08v_0c", "ff_1p32v_70c"]
+ELECTRON = 1.602176634e-19
+BEGIN = ".. generated results: begin"
+END = ".. generated results: end"
+
+
+# values.csv of a run
+
+def corner_of(where):
+    """The corner of a values.csv 'where' cell: 'tt', 'tt temp=70.0', 'tt, sigma/mean of 40 samples'."""
+    corner = where.split(",")[0].split()[0] if where.strip() else ""
+    if not corner:
+        raise RunError(f"no corner in {where!r}")
+    return corner
+
+
+def read_values(path):
+    """{(row, corner): (value, unit, netlist)} of a spec/values.csv."""
+    if not path.is_file():
+        raise RunError(f"{path}: no values.csv")
+    values = {}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "unit", "netlist"} <= set(reader.fieldnames):
+            raise RunError(f"{path}: not a values.csv")
+        for line in reader:
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise RunError(f"{path}: {line['row']} is not a number: {line['value']!r}") from None
+            if not math.isfinite(value):
+                raise RunError(f"{path}: {line['row']} is not finite")
+            values[(line["row"], corner_of(line["where"]))] = (value, line["unit"], line["netlist"])
+    if not values:
+        raise RunError(f"{path}: no figures")
+    return values
+
+
+def worst_corner(by_corner, higher_is_worse=True):
+    """The corner whose figure is worst; ties go to the first corner given."""
+    if not by_corner:
+        raise RunError("no corners to choose from")
+    pick = max if higher_is_worse else min
+    return pick(by_corner, key=lambda corner: by_corner[corner])
+
+
+# the photodiode's own noise
+
+def shot_noise_uv(current, capacitance, f_low=1.0):
+    """rms of a current's shot noise integrated on a capacitor, from f_low upwards, in uV.
+
+    The density 2qI/(2 pi f C)^2 integrates from f_low to infinity to qI/(2 pi^2 C^2 f_low).
+    """
+    if current < 0 or capacitance <= 0 or f_low <= 0:
+        raise ValueError("current, capacitance and f_low must be positive")
+    return 1e6 * math.sqrt(ELECTRON * current / (2 * math.pi**2 * capacitance**2 * f_low))
+
+
+def dark_current(temperature):
+    """The bench's dark current: 1 pA at 27 C, doubling every 8 C."""
+    return 1e-12 * 2 ** ((temperature - 27) / 8)
+
+
+# spectra and samples
+
+def read_spectrum(path):
+    """Frequency and density columns of an ngspice wrdata file."""
+    if not path.is_file():
+        raise RunError(f"{path}: no spectrum")
+    frequencies, densities = [], []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        try:
+            frequency, density = float(fields[0]), float(fields[1])
+        except (IndexError, ValueError):
+            raise RunError(f"{path}:{number}: not two numbers: {line!r}") from None
+        frequencies.append(frequency)
+        densities.append(density)
+    if len(frequencies) < 2 or any(b <= a for a, b in zip(frequencies, frequencies[1:])):
+        raise RunError(f"{path}: not a spectrum over rising frequencies")
+    return frequencies, densities
+
+
+def swing_samples(run, samples):
+    """swing_mv of each mismatch sample at tt."""
+    logs = sorted((run / "spec" / "swing").glob("tt_sample_*/run.log"))
+    if len(logs) != samples:
+        raise RunError(f"{run}: {len(logs)} swing samples at tt, expected {samples}")
+    return [named(log, "swing_mv") for log in logs]
+
+
+def bench_figure(run, bench, corner, name):
+    """A figure of one bench at one corner of a whole run."""
+    return named(run / "spec" / bench / corner / "run.log", name)
+
+
+def run_commit(run):
+    """The commit line that `make signoff` recorded beside a run, or that was copied with it."""
+    path = run / "run_commit"
+    if not path.is_file() or not path.read_text().split():
+        raise RunError(f"{run}: no commit recorded")
+    return " ".join(path.read_text().split())
+
+
+# reStructuredText
+
+def table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [header] + rows:
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}" for cell in cells[1:]]
+    return lines + [""]
+
+
+def number(value, digits=4):
+    return f"{value:.{digits}g}"
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"≥ {row['min']}")
+    if "max" in row:
+        parts.append(f"≤ {row['max']}")
+    return " and ".join(parts)
+
+
+def results_table(rows, extracted, schematic):
+    """Every row of the configuration: schematic and extracted figure at each corner."""
+    lines = []
+    for row in rows:
+        cells = [row["name"], row.get("unit", ""), limit_text(row)]
+        for corner in CORNERS:
+            pair = []
+            for values in (schematic, extracted):
+                entry = values.get((row["name"], corner))
+                pair.append(number(entry[0]) if entry else "–")
+            cells.append(" / ".join(pair))
+        lines.append(cells)
+    return table(["row", "unit", "limit"] + [f"{corner} (schematic / extracted)" for corner in CORNERS], lines)
+
+
+# transistor points of the transfer curve
+
+TRANSFER_POINTS = [("transfer", 100e-12, "charge_100p_fc"), ("transfer", 316e-12, "charge_316p_fc"),
+                   ("transfer", 1e-9, "charge_1n_fc"), ("transfer", 3.16e-9, "charge_3n16_fc"),
+                   ("transfer", 10e-9, "charge_10n_fc")]
+FAINT_POINTS = [("faint", 10e-12, "charge_10p_fc"), ("faint", 31.6e-12, "charge_31p6_fc")]
+
+
+def transfer_points(run, corner):
+    """(current, charge in fC) of the transfer bench, and of the faint bench at tt."""
+    points = TRANSFER_POINTS + (FAINT_POINTS if corner == "tt" else [])
+    return sorted((current, bench_figure(run, bench, corner, name)) for bench, current, name in points)
+
+
+def read_curve(path):
+    """{corner: [(current, charge in fC, counted)]} of the model's transfer-curve record."""
+    if not path.is_file():
+        raise RunError(f"{path}: no transfer-curve record")
+    curve = {}
+    with path.open(newline="") as handle:
+        rows = [line for line in handle if not line.startswith("#")]
+    reader = csv.DictReader(rows)
+    if reader.fieldnames is None or not {"corner", "current_a", "charge_fc", "counted"} <= set(reader.fieldnames):
+        raise RunError(f"{path}: not a transfer-curve record")
+    for line in reader:
+        try:
+            point = (float(line["current_a"]), float(line["charge_fc"]), line["counted"] == "1")
+        except (TypeError, ValueError):
+            raise RunError(f"{path}: garbled line {line}") from None
+        curve.setdefault(line["corner"], []).append(point)
+    if sorted(curve) != sorted(CORNERS):
+        raise RunError(f"{path}: corners {sorted(curve)}, expected {sorted(CORNERS)}")
+    return curve
+
+
+def plot_transfer(run, curve, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure_, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for corner, colour in zip(CORNERS, ["C0", "C1", "C3"]):
+        model = sorted(curve[corner])
+        axes.semilogx([p[0] for p in model], [p[1] for p in model], color=colour, label=f"model, {corner}")
+        points = transfer_points(run, corner)
+        axes.semilogx([p[0] for p in points], [p[1] for p in points], "o", color=colour, markersize=4,
+                      label=f"extracted core, {corner}")
+    axes.set_xlabel("diode current (A)")
+    axes.set_ylabel("I·Δt (fC)")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=6, ncol=2)
+    figure_.tight_layout()
+    figure_.savefig(path)
+    plt.close(figure_)
+
+
+def plot_swing(swings, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure_, axes = plt.subplots(figsize=(6, 3), dpi=100)
+    axes.hist(swings, bins=12, color="C0")
+    axes.set_xlabel("swing at tt (mV)")
+    axes.set_ylabel("samples")
+    figure_.tight_layout()
+    figure_.savefig(path)
+    plt.close(figure_)
+
+
+def plot_noise(frequencies, densities, corner, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure_, axes = plt.subplots(figsize=(6, 3), dpi=100)
+    axes.loglog(frequencies, [1e9 * density for density in densities], color="C3")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("noise at pd (nV/√Hz)")
+    axes.set_title(f"integration point, {corner}", fontsize=9)
+    axes.grid(True, which="both", linewidth=0.3)
+    figure_.tight_layout()
+    figure_.savefig(path)
+    plt.close(figure_)
+
+
+# the generated section
+
+SWITCH_LENGTHS = [("0.13", "leak_l0p13_pa"), ("0.2", "leak_l0p2_pa"), ("0.3", "leak_l0p3_pa"),
+                  ("0.5", "leak_l0p5_pa"), ("1", "leak_l1_pa"), ("2", "leak_l2_pa"), ("4", "leak_l4_pa")]
+MODEL_PARAMETERS = [("trip_charge_fc", "trip charge (fC)"), ("swing_mv", "swing (mV)"),
+                    ("t0_ns", "t_0 (ns)"), ("k_ns", "k (ns at 1 nA)"), ("leak_pa", "I_leak (pA)"),
+                    ("noise_uv", "noise at pd (uV rms)"), ("i_rst_na", "I_RST (nA)")]
+MODEL_ROWS = [("code_error_counts", "code error at 10 nA (counts)"), ("time_error_pct", "time error at 1 nA (%)")]
+
+
+def spec_rows(config):
+    """The [[spec]] rows of a configuration and of the files that it includes."""
+    data = tomllib.loads(config.read_text())
+    rows = []
+    if "include" in data:
+        rows += spec_rows(pathlib.Path(data["include"]))
+    return rows + data.get("spec", [])
+
+
+def generated(run, schematic, curve_path, switch_run, config, out):
+    rows = spec_rows(config)
+    extracted_values = read_values(run / "spec" / "values.csv")
+    schematic_values = read_values(schematic / "spec" / "values.csv")
+    lines = [BEGIN, "", f".. Written by scripts/datasheet.py (make datasheet); do not edit by hand.", ""]
+
+    # runs
+    lines += ["Results", "-------", "",
+              f"The extracted figures come from `make signoff` at commit {run_commit(run)}, in which signoff "
+              "simulated the extracted layout of lpw_core (Magic's capacitance extraction) with the schematic "
+              "of lpw_driver. signoff labels these figures \"schematic\" in its own tables, because lpw_driver "
+              "is in every bench. The schematic figures come from `make schematic-run` at commit "
+              f"{run_commit(schematic)}, the same benches on the schematic of lpw_core. The model's figures come "
+              "from the model bench of the extracted run.", ""]
+    lines += results_table(rows, extracted_values, schematic_values)
+
+    # sensing transistor
+    lines += ["Sensing transistor", "------------------", "",
+              "Operating point of lpw_sense alone, diode-connected, at the nominal I_INT (50 nA) and I_RST "
+              "(1.65 uA), from the sense_op bench of the extracted run (the device is the same in both runs).", ""]
+    sense = []
+    for corner in CORNERS:
+        sense.append([corner] + [number(bench_figure(run, "sense_op", corner, name)) for name in
+                                 ("vgs_int_mv", "vgs_rst_mv", "gmid_int", "gmid_rst", "gmid_ratio")])
+    lines += table(["corner", "V_GS at I_INT (mV)", "V_GS at I_RST (mV)", "g_m/I_D at I_INT (1/V)",
+                    "g_m/I_D at I_RST (1/V)", "ratio"], sense)
+
+    # switch
+    leak_corner = "ff_1p32v_70c"
+    leak_log = switch_run / "spec" / "switch_leakage" / leak_corner / "run.log"
+    lines += ["Switch leakage against length", "-----------------------------", "",
+              f"Off current of one 0.5 um wide sg13_lv NMOS at {leak_corner}, gate and bulk at 0 V, drain at "
+              "vdda and source at pd's trip level (0.154 V), from `signoff sim signoff/lipwmfront.toml "
+              f"switch_leakage --corner {leak_corner}` at commit {run_commit(switch_run)}.", ""]
+    lines += table(["L (um)"] + [length for length, _ in SWITCH_LENGTHS],
+                   [["leakage (pA)"] + [number(named(leak_log, name), 3) for _, name in SWITCH_LENGTHS]])
+
+    # transfer and swing plots
+    curve = read_curve(curve_path)
+    plot_transfer(run, curve, out / "datasheet_transfer.png")
+    swing_row = next(row for row in rows if row["name"] == "swing_match")
+    swings = swing_samples(run, swing_row["samples"])
+    plot_swing(swings, out / "datasheet_swing.png")
+    mean = sum(swings) / len(swings)
+    sigma = math.sqrt(sum((swing - mean) ** 2 for swing in swings) / (len(swings) - 1))
+    lines += ["Transfer and swing", "------------------", "",
+              ".. image:: datasheet_transfer.png", "",
+              "I·Δt against the diode current. The lines are the model (`make transfer-curve`, "
+              f"{curve_path.name}); below about 15 pA they are the model's Δt with the counter left out, because "
+              "a conversion there outlasts the 16-bit counter. The points are the transfer and faint benches of "
+              "the extracted run.", "",
+              ".. image:: datasheet_swing.png", "",
+              f"Swing of {len(swings)} mismatch samples at tt, extracted run: mean {number(mean)} mV, sigma "
+              f"{number(sigma, 3)} mV ({number(100 * sigma / mean, 3)} % of the mean, untrimmed).", ""]
+
+    # noise
+    totals = {corner: bench_figure(run, "noise", corner, "total_uv") for corner in CORNERS}
+    worst = worst_corner(totals)
+    spectrum = read_spectrum(run / "spec" / "noise" / worst / "pd_noise_spectrum.txt")
+    plot_noise(*spectrum, worst, out / "datasheet_noise.png")
+    charge = bench_figure(run, "model", "tt", "trip_charge_fc") * 1e-15
+    capacitance = charge / (bench_figure(run, "model", "tt", "swing_mv") * 1e-3)
+    lines += ["Noise", "-----", "",
+              ".. image:: datasheet_noise.png", "",
+              f"The noise at pd is an estimate from .noise at the integration point (ngspice has no periodic "
+              f"noise analysis), with the reset kT/C from .noise at the reset point added. The worst corner is "
+              f"{worst}, at {number(totals[worst])} uV rms from 1 Hz to 100 kHz; the plot is its spectrum at "
+              "the integration point.", "",
+              "The photodiode's own shot noise belongs to the sensor and is not counted in that figure. Its "
+              f"dark current alone gives {number(shot_noise_uv(dark_current(27), capacitance), 3)} uV rms at "
+              f"27 °C and {number(shot_noise_uv(dark_current(70), capacitance), 3)} uV at 70 °C from 1 Hz, on "
+              f"the {number(1e12 * capacitance, 3)} pF that the model's fit puts on pd at tt. Over one "
+              "conversion the photocurrent's shot noise on the trip charge is sqrt(q·Q), "
+              f"{number(conversion_shot_noise_uv(charge, capacitance), 3)} uV at pd, or "
+              f"{number(100 * math.sqrt(ELECTRON / charge), 2)} % of the code at any light level.", ""]
+
+    # model
+    parameters = [[title] + [number(bench_figure(run, "model", corner, name)) for corner in CORNERS]
+                  for name, title in MODEL_PARAMETERS + MODEL_ROWS]
+    lines += ["Model against the transistors", "-----------------------------", "",
+              "model/lpw_model.sv is fitted at each corner from block runs of the extracted lpw_core at "
+              "100 pA, 316 pA and 3.16 nA, an .op at the trip level and .noise, and never at 1 nA or 10 nA, "
+              "so the comparison at those currents tests a prediction. Model bench of the extracted run:", ""]
+    lines += table(["figure"] + CORNERS, parameters)
+
+    # bright light
+    bright = [[corner] + [number(bench_figure(run, "bright", corner, name))
+                          for name in ("overrange", "timeout", "code_bright")] for corner in CORNERS]
+    lines += ["Over-range", "----------", "",
+              "One conversion of lipwmfront with lpw_control at 2 uA (bright bench, extracted run):", ""]
+    lines += table(["corner", "overrange", "timeout", "code"], bright)
+
+    # layout
+    lines += ["Layout", "------", "",
+              ".. image:: lpw_core_layout.png", "",
+              "lpw_core as drawn by layout/lpw_core.py (picture by layout/picture.py).", "",
+              ".. image:: lpw_control_layout.png", "",
+              "lpw_control after the stock OpenROAD flow (picture by flow/picture.py).", "", END]
+    return lines
+
+
+def conversion_shot_noise_uv(charge, capacitance):
+    """Shot noise of the charge passed in one conversion, referred to pd: sqrt(q Q)/C, in uV."""
+    if charge <= 0 or capacitance <= 0:
+        raise ValueError("charge and capacitance must be positive")
+    return 1e6 * math.sqrt(ELECTRON * charge) / capacitance
+
+
+def replace_block(text, block):
+    """text with the lines between the two markers replaced by block (markers included)."""
+    lines = text.splitlines()
+    if lines.count(BEGIN) != 1 or lines.count(END) != 1 or lines.index(BEGIN) > lines.index(END):
+        raise RunError("the datasheet has no single generated block")
+    return "\n".join(lines[:lines.index(BEGIN)] + block + lines[lines.index(END) + 1:]) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", type=pathlib.Path, required=True, help="folder of a whole run (extracted)")
+    parser.add_argument("--schematic", type=pathlib.Path, required=True, help="folder of the schematic run")
+    parser.add_argument("--curve", type=pathlib.Path, required=True, help="the model's transfer-curve record")
+    parser.add_argument("--switch", type=pathlib.Path, required=True, help="folder of the switch_leakage run")
+    parser.add_argument("--config", type=pathlib.Path, default=pathlib.Path("signoff/lipwmfront.toml"))
+    parser.add_argument("--datasheet", type=pathlib.Path, default=pathlib.Path("doc/datasheet.rst"))
+    args = parser.parse_args(argv)
+    try:
+        block = generated(args.run, args.schematic, args.curve, args.switch, args.config, args.datasheet.parent)
+        args.datasheet.write_text(replace_block(args.datasheet.read_text(), block))
+    except (RunError, OSError, KeyError, StopIteration) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

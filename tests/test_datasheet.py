@@ -1,0 +1,100 @@
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import datasheet  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "datasheet"
+
+
+def test_values_land_under_row_and_corner():
+    values = datasheet.read_values(CASES / "values.csv")
+    assert values[("trip_charge", "tt")] == (121.1, "fC", "schematic")
+    assert values[("linearity", "ss_1p08v_0c")][0] == 2.74
+    assert values[("linearity", "ff_1p32v_70c")][0] == 2.533
+    assert values[("swing_match", "tt")][0] == 0.00705
+
+
+@pytest.mark.parametrize("where, corner", [
+    ("tt", "tt"),
+    ("tt temp=70.0", "tt"),
+    ("ff_1p32v_70c, sigma/mean of 40 samples", "ff_1p32v_70c"),
+])
+def test_corner_of_where(where, corner):
+    assert datasheet.corner_of(where) == corner
+
+
+def test_garbled_or_missing_values_fail(tmp_path):
+    with pytest.raises(datasheet.RunError, match="not a number"):
+        datasheet.read_values(CASES / "values_garbled.csv")
+    with pytest.raises(datasheet.RunError, match="no values.csv"):
+        datasheet.read_values(tmp_path / "values.csv")
+    (tmp_path / "other.csv").write_text("a,b\n1,2\n")
+    with pytest.raises(datasheet.RunError, match="not a values.csv"):
+        datasheet.read_values(tmp_path / "other.csv")
+
+
+def test_worst_corner_either_order():
+    assert datasheet.worst_corner({"tt": 127.5, "ff_1p32v_70c": 156.2}) == "ff_1p32v_70c"
+    assert datasheet.worst_corner({"ff_1p32v_70c": 156.2, "tt": 127.5}) == "ff_1p32v_70c"
+    assert datasheet.worst_corner({"tt": 93.6, "ss_1p08v_0c": 81.6}, higher_is_worse=False) == "ss_1p08v_0c"
+    assert datasheet.worst_corner({"ss_1p08v_0c": 81.6, "tt": 93.6}, higher_is_worse=False) == "ss_1p08v_0c"
+
+
+def test_dark_current_shot_noise():
+    # 1 pA on 1.1 pF from 1 Hz: sqrt(q I / (2 pi^2 C^2)) = 82 uV; 41.5 pA at 70 C gives 528 uV
+    assert datasheet.shot_noise_uv(1e-12, 1.1e-12) == pytest.approx(82.0, rel=0.01)
+    assert datasheet.dark_current(70) == pytest.approx(41.5e-12, rel=0.01)
+    assert datasheet.shot_noise_uv(datasheet.dark_current(70), 1.1e-12) == pytest.approx(528, rel=0.01)
+    # four times the current, twice the noise; twice the capacitance, half of it
+    assert datasheet.shot_noise_uv(4e-12, 1.1e-12) == pytest.approx(2 * 82.0, rel=0.01)
+    assert datasheet.shot_noise_uv(1e-12, 2.2e-12) == pytest.approx(41.0, rel=0.01)
+    with pytest.raises(ValueError):
+        datasheet.shot_noise_uv(1e-12, 0)
+
+
+def test_spectrum_read_and_rejected():
+    frequencies, densities = datasheet.read_spectrum(CASES / "spectrum.txt")
+    assert frequencies[0] == 1.0 and densities[0] == 2.8e-05
+    assert len(frequencies) == 3
+    with pytest.raises(datasheet.RunError, match="not two numbers"):
+        datasheet.read_spectrum(CASES / "spectrum_garbled.txt")
+    with pytest.raises(datasheet.RunError, match="no spectrum"):
+        datasheet.read_spectrum(CASES / "missing.txt")
+
+
+def test_conversion_shot_noise():
+    # 120 fC on 1.1 pF: sqrt(q Q) = 1.387e-16 C, 126 uV; four times the charge, twice the noise
+    assert datasheet.conversion_shot_noise_uv(120e-15, 1.1e-12) == pytest.approx(126.1, rel=0.01)
+    assert datasheet.conversion_shot_noise_uv(480e-15, 1.1e-12) == pytest.approx(252.2, rel=0.01)
+    with pytest.raises(ValueError):
+        datasheet.conversion_shot_noise_uv(-1e-15, 1.1e-12)
+
+
+def test_curve_read_and_rejected():
+    curve = datasheet.read_curve(CASES / "curve.csv")
+    assert curve["tt"] == [(1e-11, 120.5, False), (1e-9, 121.0, True)]
+    assert curve["ff_1p32v_70c"] == [(1e-9, 130.0, True)]
+    with pytest.raises(datasheet.RunError, match="corners"):
+        datasheet.read_curve(CASES / "curve_one_corner.csv")
+    with pytest.raises(datasheet.RunError, match="no transfer-curve record"):
+        datasheet.read_curve(CASES / "missing.csv")
+
+
+def test_block_replaced_and_rest_kept():
+    text = "head\n" + datasheet.BEGIN + "\nold\n" + datasheet.END + "\ntail\n"
+    assert datasheet.replace_block(text, [datasheet.BEGIN, "new", datasheet.END]) == \
+        "head\n" + datasheet.BEGIN + "\nnew\n" + datasheet.END + "\ntail\n"
+    with pytest.raises(datasheet.RunError, match="no single generated block"):
+        datasheet.replace_block("head\ntail\n", ["new"])
+
+
+def test_commit_must_be_recorded(tmp_path):
+    with pytest.raises(datasheet.RunError, match="no commit"):
+        datasheet.run_commit(tmp_path)
+    (tmp_path / "run_commit").write_text("015cfb1\nwith uncommitted changes\n")
+    assert datasheet.run_commit(tmp_path) == "015cfb1 with uncommitted changes"
