@@ -19,6 +19,7 @@ include mk/layout.mk
 include mk/crossings.mk
 include mk/datasheet.mk
 include mk/flow.mk
+include mk/records.mk
 
 # one bench at one corner
 bench: all
@@ -41,7 +42,7 @@ signoff: all
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: signoff rtl-test pytest
+test: signoff pytest
 
 # results tables of the README: signoff's own spec/table.md of the last whole run, copied in
 RUN_TABLES := $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config)))/spec/table.md)

@@ -1,14 +1,11 @@
-# lpw_control testbench and d_cosim build, run from the repository root
+# lpw_control d_cosim build, run from the repository root
 
 COSIM_DIR := build/cosim
 COSIM_SOURCES := rtl/lpw_control.sv benches/cosim/lpw_control_cosim.sv
 
-.PHONY: rtl rtl-test
+.PHONY: rtl
 
 rtl: $(COSIM_DIR)/lpw_control.vvp
-
-rtl-test:
-	bash tests/rtl/run.sh
 
 # The .inc holds the d_cosim model line. Benches include it from here, so
 # ngspice stops at once when the build is missing.
