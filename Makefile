@@ -11,7 +11,7 @@ CORNER ?= tt
 all: rtl layout
 
 # commit of a run, and whether the tree had uncommitted changes; nothing when git can't tell
-record_commit = { git rev-parse --short HEAD && { git status --porcelain --untracked-files=no | grep -q . \
+record_commit = { git rev-parse --short HEAD && { git status --porcelain | grep -q . \
   && echo "with uncommitted changes" || true; }; } > $(1) 2> /dev/null || true
 
 include mk/rtl.mk
@@ -20,6 +20,7 @@ include mk/crossings.mk
 include mk/datasheet.mk
 include mk/flow.mk
 include mk/records.mk
+include mk/model.mk
 
 # one bench at one corner
 bench: all

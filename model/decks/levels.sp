@@ -1,0 +1,129 @@
+* lpw_core alone: trip level, leakage and I_RST, and the noise at the integration point
+
+.param pd_hold=0.3
+.param i_hold=0
+
+* supplies
+vdda vdda 0 {vdd}
+vss vss 0 0
+
+* integration state, held copy: pd from a swept source
+vhold pd_held 0 {pd_hold}
+ibias_held ibias_held 0 50n
+rbias_held ibias_held 0 1g
+vrst_held rst_held_src 0 0
+vboost_held boost_held_src 0 0
+vboost_b_held boost_b_held_src 0 {vdd}
+rrst_held rst_held_src rst_held 1k
+rboost_held boost_held_src boost_held 1k
+rboost_b_held boost_b_held_src boost_b_held 1k
+xheld vdda vss pd_held pd_held ibias_held rst_held boost_held boost_b_held trip_held lpw_core
+ctrip_held trip_held 0 5f
+
+* reset state: pd held at 0 V, so the sensing transistor is off and the source takes all of I_RST
+vreset_pd pd_reset 0 0
+ibias_reset ibias_reset 0 50n
+rbias_reset ibias_reset 0 1g
+vrst_reset rst_reset_src 0 {vdd}
+vboost_reset boost_reset_src 0 {vdd}
+vboost_b_reset boost_b_reset_src 0 0
+rrst_reset rst_reset_src rst_reset 1k
+rboost_reset boost_reset_src boost_reset 1k
+rboost_b_reset boost_b_reset_src boost_b_reset 1k
+xreset vdda vss pd_reset pd_reset ibias_reset rst_reset boost_reset boost_b_reset trip_reset lpw_core
+ctrip_reset trip_reset 0 5f
+
+* reset state, pd free: its reset level
+ibias_free ibias_free 0 50n
+rbias_free ibias_free 0 1g
+vrst_free rst_free_src 0 {vdd}
+vboost_free boost_free_src 0 {vdd}
+vboost_b_free boost_b_free_src 0 0
+rrst_free rst_free_src rst_free 1k
+rboost_free boost_free_src boost_free 1k
+rboost_b_free boost_b_free_src boost_b_free 1k
+xfree vdda vss pd_free pd_free ibias_free rst_free boost_free boost_b_free trip_free lpw_core
+ctrip_free trip_free 0 5f
+
+* integration point for .noise: pd is held at the trip level by a current equal to what
+* the core puts in there, so it stays a high-impedance node; the photodiode's shot noise
+* belongs to the sensor and is left out
+cpd_int pd_int 0 1p
+ihold pd_int 0 {i_hold}
+.nodeset v(pd_int)={pd_hold}
+ibias_int ibias_int 0 50n
+rbias_int ibias_int 0 1g
+vrst_int rst_int_src 0 0
+vboost_int boost_int_src 0 0
+vboost_b_int boost_b_int_src 0 {vdd}
+rrst_int rst_int_src rst_int 1k
+rboost_int boost_int_src boost_int 1k
+rboost_b_int boost_b_int_src boost_b_int 1k
+xint vdda vss pd_int gate_int ibias_int rst_int boost_int boost_b_int trip_int lpw_core
+ctrip_int trip_int 0 5f
+
+* noise input in the pd join, so every source refers to the sense gate through the real gain
+vnoise_in gate_int pd_int dc 0 ac 1
+
+.csparam vhalf={vdd/2}
+
+.control
+set num_threads=1
+
+* reset level and I_RST; kept in the const plot for the later sweeps
+op
+setplot const
+let reset_a = op1.i(vreset_pd)
+let reset_level_v = op1.v(pd_free)
+setplot op1
+print reset_a reset_level_v
+
+* trip level: coarse sweep, then a fine one around the crossing
+let m_coarse = -1
+let m_level = -1
+dc vhold 0 0.7 1m
+meas dc m_coarse when v(trip_held)=vhalf
+if m_coarse < 0
+  echo "levels: trip never crossed half supply in the coarse sweep"
+  quit 1
+end
+let fine_start = m_coarse - 1.5m
+let fine_stop = m_coarse + 1.5m
+dc vhold $&fine_start $&fine_stop 5u
+meas dc m_level when v(trip_held)=vhalf
+meas dc m_current find i(vhold) at=$&m_level
+if m_level < fine_start
+  echo "levels: trip never crossed half supply in the fine sweep"
+  quit 1
+end
+setplot const
+let pd_level_v = dc2.m_level
+let hold_current = dc2.m_current
+setplot dc2
+print pd_level_v
+if reset_level_v < pd_level_v + 10m
+  echo "levels: the reset level is not above the trip level"
+  quit 1
+end
+
+* mean current that the core puts into pd over the ramp from the reset level to the trip level,
+* which a slow conversion sees; the switch's share falls by e every few tens of mV above the trip
+dc vhold $&pd_level_v $&reset_level_v 0.5m
+meas dc leak_ramp_a avg i(vhold)
+print leak_ramp_a
+
+* at the trip level: the current that the core puts into pd, and the integration point
+* held by that current
+alterparam pd_hold = $&pd_level_v
+alterparam i_hold = $&hold_current
+reset
+op
+let leak_a = i(vhold)
+let int_pd_v = v(pd_int)
+let int_trip_v = v(trip_int)
+print leak_a int_pd_v int_trip_v
+
+noise v(trip_int) vnoise_in dec 20 1 100k
+let noise_v = inoise_total
+print noise_v
+.endc
