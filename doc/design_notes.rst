@@ -148,3 +148,49 @@ level. pd stays a high-impedance node at every frequency of the analysis.
 On both netlists the three corners then converge, and the totals agree with
 the servo's where it converged (103.3, 127.6 and 156.2 uV on the extracted
 core, ``signoff sim signoff/lipwmfront.toml noise --corner C``).
+
+Model's leakage taken at the trip level
+---------------------------------------
+
+The first fit slowed pd's fall in the model by the net current that lpw_core
+puts into pd at the trip level. At ff_1p32v_70c that current is 6.6 pA, but
+the switch's leakage falls by about a factor e for every 34 mV that pd sits
+above the trip level, so over the ramp from the reset level it averages only
+1.6 pA. The charges fitted from the three block runs then spread by 2.8 %,
+and the model bench at ff_1p32v_70c read 2 counts (at the limit of
+model_codes) and 1.45 % on model_time. The block runs now sweep pd in DC
+from the reset level to the trip level, and the model and the fit use the
+mean current over that ramp (leak_ramp_pa in the corner file). The charges
+agree within 0.06 %, and ff_1p32v_70c reads 1 count and 0.35 %
+(``signoff sim signoff/lipwmfront.toml model --corner ff_1p32v_70c``).
+
+Model's timers fired in later conversions
+-----------------------------------------
+
+lpw_model first scheduled its crossing and its trip with a fork of an
+automatic task, each child checking the task's plan number when it woke. In
+Icarus 13 every call of an automatic task shares one frame with the children
+that it forks, so a later call overwrote the number that an earlier child
+read. A crossing planned in a conversion that ended early (a timeout, an
+over-range, a glitch capture or rst_n) then fired inside a later one, and the
+logic bench failed 7 checks in its dark cases (a 2 pA conversion ended at
+code 29,396 instead of timing out). Each timer now compares its planned time
+with one held in the module and does nothing once the plan has moved.
+
+Model's detector delay is poorly resolved
+-----------------------------------------
+
+The fit takes the detector delay t_d as the time from pd passing its DC trip
+level to the rise of trip, at 100 pA, 316 pA and 3.16 nA. At tt those delays
+came out as 336, 131 and 437 ns, which no curve t_0 + k/sqrt(I) follows
+(the fit's largest residual is 172 ns, and k is negative at tt and
+ff_1p32v_70c). At 100 pA pd falls by only 0.09 mV a microsecond, so a
+0.1 mV step of the transient is 1.1 us long and the delay there is within
+the interpolation error of the crossing. It is 0.03 % of that conversion.
+At 10 nA the delay is about 3 % of the conversion time, so an error of
+150 ns moves the model's code by about 1.2 counts. The channel's codes still
+agree within 1 count at every corner, but the margin of model_codes rests
+partly on this extrapolation. We kept the unweighted fit: a fit weighted by
+each point's resolution passes through the 316 pA and 3.16 nA points alone
+and extrapolates to a delay 146 ns longer at 10 nA, which the channel runs do
+not support.
