@@ -17,4 +17,5 @@ datasheet: all
 	$(SIGNOFF) sim $(CONFIG) switch_leakage --corner ff_1p32v_70c
 	$(call record_commit,$(SWITCH_RUN)/run_commit)
 	$(PYTHON) scripts/datasheet.py --run $(DATASHEET_RUN) --schematic $(SCHEMATIC_RUN) \
-	  --curve doc/records/transfer_curve.csv --switch $(SWITCH_RUN)
+	  --curve doc/records/transfer_curve.csv \
+	  --histogram doc/records/histogram_1n.csv --switch $(SWITCH_RUN)

@@ -46,22 +46,22 @@ module records_tb;
 
     // one conversion through the controller; the controller runs continuously
     task automatic next_code(output logic [15:0] result, output logic timed_out);
-        @(posedge clk iff valid);
+        do @(posedge clk); while (!valid);
         result = code;
         timed_out = timeout;
     endtask
 
     // one conversion with the counter left out: full reset, switch open, legs off a clock later
     task automatic direct_conversion();
-        int before;
+        int finished;
         direct_rst_sw = 1'b1;
         direct_boost_sw = 1'b1;
         #(128 * PERIOD);
-        before = model.conversions;
+        finished = model.conversions;
         direct_rst_sw = 1'b0;
         #(PERIOD);
         direct_boost_sw = 1'b0;
-        wait (model.conversions != before);
+        wait (model.conversions != finished);
     endtask
 
     task automatic transfer();

@@ -188,6 +188,28 @@ def read_curve(path):
     return curve
 
 
+def read_codes(path):
+    """Codes of the model's histogram record."""
+    if not path.is_file():
+        raise RunError(f"{path}: no histogram record")
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(line for line in handle if not line.startswith("#"))
+        if reader.fieldnames is None or "code" not in reader.fieldnames:
+            raise RunError(f"{path}: not a histogram record")
+        try:
+            codes = [int(line["code"]) for line in reader]
+        except (TypeError, ValueError):
+            raise RunError(f"{path}: a code is not a whole number") from None
+    if len(codes) < 2:
+        raise RunError(f"{path}: {len(codes)} codes")
+    return codes
+
+
+def mean_and_sigma(values):
+    mean = sum(values) / len(values)
+    return mean, math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+
+
 def plot_transfer(run, curve, path):
     import matplotlib
     matplotlib.use("Agg")
@@ -258,7 +280,7 @@ def spec_rows(config):
     return rows + data.get("spec", [])
 
 
-def generated(run, schematic, curve_path, switch_run, config, out):
+def generated(run, schematic, curve_path, histogram_path, switch_run, config, out):
     rows = spec_rows(config)
     extracted_values = read_values(run / "spec" / "values.csv")
     schematic_values = read_values(schematic / "spec" / "values.csv")
@@ -301,8 +323,9 @@ def generated(run, schematic, curve_path, switch_run, config, out):
     swing_row = next(row for row in rows if row["name"] == "swing_match")
     swings = swing_samples(run, swing_row["samples"])
     plot_swing(swings, out / "datasheet_swing.png")
-    mean = sum(swings) / len(swings)
-    sigma = math.sqrt(sum((swing - mean) ** 2 for swing in swings) / (len(swings) - 1))
+    mean, sigma = mean_and_sigma(swings)
+    codes = read_codes(histogram_path)
+    code_mean, code_sigma = mean_and_sigma(codes)
     lines += ["Transfer and swing", "------------------", "",
               ".. image:: datasheet_transfer.png", "",
               "I·Δt against the diode current. The lines are the model (`make transfer-curve`, "
@@ -311,7 +334,10 @@ def generated(run, schematic, curve_path, switch_run, config, out):
               "the extracted run.", "",
               ".. image:: datasheet_swing.png", "",
               f"Swing of {len(swings)} mismatch samples at tt, extracted run: mean {number(mean)} mV, sigma "
-              f"{number(sigma, 3)} mV ({number(100 * sigma / mean, 3)} % of the mean, untrimmed).", ""]
+              f"{number(sigma, 3)} mV ({number(100 * sigma / mean, 3)} % of the mean, untrimmed).", "",
+              f"The model's codes of {len(codes)} conversions at 1 nA at tt, with its noise at pd "
+              f"(`make histogram`, {histogram_path.name}), have a mean of {number(code_mean, 5)} and a sigma of "
+              f"{number(code_sigma, 2)} counts, from {min(codes)} to {max(codes)}.", ""]
 
     # noise
     totals = {corner: bench_figure(run, "noise", corner, "total_uv") for corner in CORNERS}
@@ -379,12 +405,14 @@ def main(argv=None):
     parser.add_argument("--run", type=pathlib.Path, required=True, help="folder of a whole run (extracted)")
     parser.add_argument("--schematic", type=pathlib.Path, required=True, help="folder of the schematic run")
     parser.add_argument("--curve", type=pathlib.Path, required=True, help="the model's transfer-curve record")
+    parser.add_argument("--histogram", type=pathlib.Path, required=True, help="the model's histogram record")
     parser.add_argument("--switch", type=pathlib.Path, required=True, help="folder of the switch_leakage run")
     parser.add_argument("--config", type=pathlib.Path, default=pathlib.Path("signoff/lipwmfront.toml"))
     parser.add_argument("--datasheet", type=pathlib.Path, default=pathlib.Path("doc/datasheet.rst"))
     args = parser.parse_args(argv)
     try:
-        block = generated(args.run, args.schematic, args.curve, args.switch, args.config, args.datasheet.parent)
+        block = generated(args.run, args.schematic, args.curve, args.histogram, args.switch, args.config,
+                          args.datasheet.parent)
         args.datasheet.write_text(replace_block(args.datasheet.read_text(), block))
     except (RunError, OSError, KeyError, StopIteration) as error:
         print(f"datasheet: {error}", file=sys.stderr)

@@ -98,3 +98,16 @@ def test_commit_must_be_recorded(tmp_path):
         datasheet.run_commit(tmp_path)
     (tmp_path / "run_commit").write_text("015cfb1\nwith uncommitted changes\n")
     assert datasheet.run_commit(tmp_path) == "015cfb1 with uncommitted changes"
+
+
+def test_codes_read_and_rejected(tmp_path):
+    codes = datasheet.read_codes(CASES / "codes.csv")
+    assert codes == [968, 970, 969, 969]
+    mean, sigma = datasheet.mean_and_sigma(codes)
+    assert mean == 969.0
+    assert sigma == pytest.approx((2 / 3) ** 0.5)
+    (tmp_path / "garbled.csv").write_text("corner,conversion,code\ntt,1,96x\ntt,2,970\n")
+    with pytest.raises(datasheet.RunError, match="not a whole number"):
+        datasheet.read_codes(tmp_path / "garbled.csv")
+    with pytest.raises(datasheet.RunError, match="no histogram record"):
+        datasheet.read_codes(tmp_path / "missing.csv")

@@ -30,7 +30,8 @@ absolute gain of the mirror cancel.
 | lpw_driver | spice/lpw_driver.sp | buffers for rst and boost |
 | lpw_core | spice/lpw_core.sp, layout/lpw_core.py | sense, switch, mirror and detector, with pd_gate and pd as two pins; drawn |
 | lipwmfront | spice/lipwmfront.sp | the analog channel: lpw_core and lpw_driver |
-| lpw_control | rtl/lpw_control.sv | sequencer, trip synchroniser, 16-bit counter and timeout |
+| lpw_control | rtl/lpw_control.sv | sequencer, trip synchroniser, 16-bit counter, under-range (timeout) and over-range flags |
+| lpw_model | model/lpw_model.sv | real-number model of lipwmfront, fitted at each corner from block runs of lpw_core |
 
 ## Results
 
@@ -83,27 +84,37 @@ Icarus through d_cosim, at the typical corner and prints its codes:
     make channel
 
 The tests build everything, run `signoff run` on every configuration in
-signoff/, the controller testbench and the Python tests:
+signoff/ and the Python tests:
 
     make test
 
 One bench at one corner: `make bench BENCH=transfer CORNER=ss_1p08v_0c`.
-After a whole run, `make readme` rewrites the results table from
-build/signoff/lipwmfront, and `make wiring` prints the extracted wiring
-capacitance of the core's main nets.
+The logic bench (`make bench BENCH=logic`) runs lpw_control with the model
+in Icarus, and the flow bench (`make bench BENCH=flow`, or `make flow`) takes
+lpw_control through the stock OpenROAD flow. After a whole run,
+`make readme` copies signoff's result tables into this file, and
+`make wiring` prints the extracted wiring capacitance of the core's main
+nets.
 
-`make layout` draws lpw_core (build/gds/lpw_core.gds) and its picture
-(doc/lpw_core_layout.png). `make crossings NETLIST=extracted` (or
-`schematic`) runs transfer and reset_loop at the five crossings of the
-corner ranges, and swing over 40 samples at the two outer corners. It takes
-about ten minutes, so CI does not run it, and it writes its table to
-doc/crossings_NETLIST.rst.
+Longer jobs, run outside CI, whose results are committed:
+
+| target | what it does | writes |
+|---|---|---|
+| `make layout` | draws lpw_core and its picture | build/gds/lpw_core.gds, doc/lpw_core_layout.png |
+| `make flow-picture` | picture of lpw_control after the flow | doc/lpw_control_layout.png |
+| `make crossings NETLIST=extracted` | transfer and reset_loop at the five crossings of the corner ranges, swing at the two outer corners (about ten minutes) | doc/crossings_NETLIST.rst |
+| `make model-corners` | the model bench at the three corners (about seven minutes) | model/corners/CORNER.params |
+| `make transfer-curve` | the model's I·Δt from 10 pA to 10 nA at the three corners | doc/records/transfer_curve.csv |
+| `make histogram` | the model's codes of 1,000 conversions at 1 nA | doc/records/histogram_1n.csv |
+| `make schematic-run` | the rows on the schematic of lpw_core | build/runs/schematic |
+| `make datasheet` | the datasheet's tables and plots from a whole run, the schematic run and the records | doc/datasheet.rst, doc/datasheet_*.png |
 
 ## Sign-off
 
 The project needs `signoff` (the sign-off tool of this machine), ngspice 45,
-Icarus Verilog 13, KLayout, Magic and Netgen, Python 3.11 with pytest, and
-the IHP SG13G2 kit under PDK_ROOT. `signoff run` ends with one verdict line,
+Icarus Verilog 13, KLayout, Magic, Netgen, Yosys and OpenROAD with
+OpenROAD-flow-scripts under FLOW_HOME, Python 3.11 with pytest (and
+matplotlib for `make datasheet`), and the IHP SG13G2 kit under PDK_ROOT. `signoff run` ends with one verdict line,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list in signoff/pending. There are two
 configurations: signoff/lipwmfront.toml holds the rows of the specification,
@@ -125,6 +136,7 @@ the right edge on Metal3.
 
 ## Documents
 
+- doc/datasheet.rst: the channel for its users, with the results per corner
 - doc/design_review.rst: the review of the plan, with the run that covers each finding
 - doc/design_notes.rst: failures met in design, with their causes and fixes
 - doc/verification.rst: the crossings, the sensing transistor's operating point and the extraction
