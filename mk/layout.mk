@@ -10,7 +10,7 @@ layout: build/gds/lpw_core.gds
 build/gds/lpw_core.gds: $(LAYOUT_SOURCES)
 	@mkdir -p build/gds
 	$(KLAYOUT) -r layout/lpw_core.py
-	$(KLAYOUT) -r layout/picture.py
+	$(KLAYOUT) -rd gds=build/gds/lpw_core.gds -rd png=doc/lpw_core_layout.png -rd size=640x560 -r layout/picture.py
 
 # wiring capacitance of the main nets, from the last run of the lpw_core configuration
 .PHONY: wiring

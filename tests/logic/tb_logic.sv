@@ -444,15 +444,7 @@ module tb_logic;
         check_result(9, 1'b1, "2 uA before rst_n");
         model.light_a = 1e-9;
         await_edge0(1'b1, "rst_n mid-conversion");
-        #(3000.0 + 17.0);
-        check(pw === 1'b1 && results == results_before, "rst_n mid-conversion: asserted inside the conversion");
-        rst_n = 1'b0;
-        #0.001;
-        check(rst_sw === 1'b1 && boost_sw === 1'b1, "rst_n: switches closed at once");
-        check(code === 16'd0 && valid === 1'b0 && timeout === 1'b0 && overrange === 1'b0 && pw === 1'b0,
-              "rst_n: results cleared at once");
-        #(5.0 * PERIOD);
-        rst_n = 1'b1;
+        interrupt(3000.0 + 17.0, 5.0 * PERIOD, "rst_n mid-conversion");
         release_time = $realtime;
         #(3.0 * PERIOD);
         check(rst_sw === 1'b1 && boost_sw === 1'b1 && pw === 1'b0, "rst_n: reset holds after release");
@@ -470,15 +462,7 @@ module tb_logic;
         await_result("dark before rst_n");
         check_dark("dark before rst_n");
         await_edge0(1'b1, "rst_n in the dark");
-        #(100000.0 + 40.0);
-        check(pw === 1'b1 && results == results_before, "rst_n in the dark: asserted inside the conversion");
-        rst_n = 1'b0;
-        #0.001;
-        check(rst_sw === 1'b1 && boost_sw === 1'b1, "rst_n in the dark: switches closed at once");
-        check(code === 16'd0 && valid === 1'b0 && timeout === 1'b0 && overrange === 1'b0 && pw === 1'b0,
-              "rst_n in the dark: results cleared at once");
-        #(2.5 * PERIOD);
-        rst_n = 1'b1;
+        interrupt(100000.0 + 40.0, 2.5 * PERIOD, "rst_n in the dark");
         model.light_a = 5.62e-9;
         await_edge0(1'b0, "5.62 nA after rst_n");
         await_result("5.62 nA after rst_n");
@@ -492,6 +476,19 @@ module tb_logic;
 
         finish_run();
     end
+
+    // rst_n asserted inside the conversion that has just begun, then released
+    task automatic interrupt(input realtime into, input realtime held, input string name);
+        #(into);
+        check(pw === 1'b1 && results == results_before, {name, ": asserted inside the conversion"});
+        rst_n = 1'b0;
+        #0.001;
+        check(rst_sw === 1'b1 && boost_sw === 1'b1, {name, ": switches closed at once"});
+        check(code === 16'd0 && valid === 1'b0 && timeout === 1'b0 && overrange === 1'b0 && pw === 1'b0,
+              {name, ": results cleared at once"});
+        #(held);
+        rst_n = 1'b1;
+    endtask
 
     task automatic finish_run();
         $display("run ended at %0t after %0d conversions", $realtime, rst_sw_falls);
