@@ -103,8 +103,10 @@ def swing_samples(run, samples):
 
 
 def bench_figure(run, bench, corner, name):
-    """A figure of one bench at one corner of a whole run."""
-    return named(run / "spec" / bench / corner / "run.log", name)
+    """A figure of one bench at one corner of a whole run; a command bench logs to command.log."""
+    folder = run / "spec" / bench / corner
+    command_log = folder / "command.log"
+    return named(command_log if command_log.is_file() else folder / "run.log", name)
 
 
 def run_commit(run):
@@ -210,14 +212,19 @@ def mean_and_sigma(values):
     return mean, math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
 
 
-def plot_transfer(run, curve, path):
+def reachable(points, temperature):
+    """Points at or above the bench's dark current at that temperature, which I always includes."""
+    return [point for point in points if point[0] >= dark_current(temperature) * (1 - 1e-9)]
+
+
+def plot_transfer(run, curve, temperatures, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure_, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     for corner, colour in zip(CORNERS, ["C0", "C1", "C3"]):
-        model = sorted(curve[corner])
+        model = reachable(sorted(curve[corner]), temperatures[corner])
         axes.semilogx([p[0] for p in model], [p[1] for p in model], color=colour, label=f"model, {corner}")
         points = transfer_points(run, corner)
         axes.semilogx([p[0] for p in points], [p[1] for p in points], "o", color=colour, markersize=4,
@@ -225,7 +232,7 @@ def plot_transfer(run, curve, path):
     axes.set_xlabel("diode current (A)")
     axes.set_ylabel("I·Δt (fC)")
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=6, ncol=2)
+    axes.legend(fontsize=6, ncol=2, loc="center left")
     figure_.tight_layout()
     figure_.savefig(path)
     plt.close(figure_)
@@ -266,22 +273,35 @@ def plot_noise(frequencies, densities, corner, path):
 SWITCH_LENGTHS = [("0.13", "leak_l0p13_pa"), ("0.2", "leak_l0p2_pa"), ("0.3", "leak_l0p3_pa"),
                   ("0.5", "leak_l0p5_pa"), ("1", "leak_l1_pa"), ("2", "leak_l2_pa"), ("4", "leak_l4_pa")]
 MODEL_PARAMETERS = [("trip_charge_fc", "trip charge (fC)"), ("swing_mv", "swing (mV)"),
-                    ("t0_ns", "t_0 (ns)"), ("k_ns", "k (ns at 1 nA)"), ("leak_pa", "I_leak (pA)"),
+                    ("t0_ns", "t_0 (ns)"), ("k_ns", "k (ns at 1 nA)"), ("leak_pa", "I_leak at the trip level (pA)"),
+                    ("leak_ramp_pa", "I_leak over the ramp (pA)"),
                     ("noise_uv", "noise at pd (uV rms)"), ("i_rst_na", "I_RST (nA)")]
-MODEL_ROWS = [("code_error_counts", "code error at 10 nA (counts)"), ("time_error_pct", "time error at 1 nA (%)")]
+MODEL_ROWS = [("channel_code_10n_first", "channel, first code at 10 nA"),
+              ("model_code_10n_first", "model, first code at 10 nA"),
+              ("channel_code_10n_second", "channel, second code at 10 nA"),
+              ("model_code_10n_second", "model, second code at 10 nA"),
+              ("code_error_counts", "code error at 10 nA (counts)"),
+              ("channel_time_1n_us", "channel, Δt at 1 nA (us)"),
+              ("model_time_1n_us", "model, Δt at 1 nA (us)"),
+              ("time_error_pct", "time error at 1 nA (%)")]
 
 
-def spec_rows(config):
-    """The [[spec]] rows of a configuration and of the files that it includes."""
+def config_tables(config, key):
+    """The [[key]] tables of a configuration and of the files that it includes."""
     data = tomllib.loads(config.read_text())
-    rows = []
-    if "include" in data:
-        rows += spec_rows(pathlib.Path(data["include"]))
-    return rows + data.get("spec", [])
+    tables = config_tables(pathlib.Path(data["include"]), key) if "include" in data else []
+    return tables + data.get(key, [])
+
+
+def config_corners(config):
+    corners = config_tables(config, "corner")
+    if sorted(corner["name"] for corner in corners) != sorted(CORNERS):
+        raise RunError(f"{config}: corners are not {', '.join(CORNERS)}")
+    return corners
 
 
 def generated(run, schematic, curve_path, histogram_path, switch_run, config, out):
-    rows = spec_rows(config)
+    rows = config_tables(config, "spec")
     extracted_values = read_values(run / "spec" / "values.csv")
     schematic_values = read_values(schematic / "spec" / "values.csv")
     lines = [BEGIN, "", f".. Written by scripts/datasheet.py (make datasheet); do not edit by hand.", ""]
@@ -319,7 +339,8 @@ def generated(run, schematic, curve_path, histogram_path, switch_run, config, ou
 
     # transfer and swing plots
     curve = read_curve(curve_path)
-    plot_transfer(run, curve, out / "datasheet_transfer.png")
+    temperatures = {corner["name"]: corner["temp"] for corner in config_corners(config)}
+    plot_transfer(run, curve, temperatures, out / "datasheet_transfer.png")
     swing_row = next(row for row in rows if row["name"] == "swing_match")
     swings = swing_samples(run, swing_row["samples"])
     plot_swing(swings, out / "datasheet_swing.png")
@@ -330,8 +351,9 @@ def generated(run, schematic, curve_path, histogram_path, switch_run, config, ou
               ".. image:: datasheet_transfer.png", "",
               "I·Δt against the diode current. The lines are the model (`make transfer-curve`, "
               f"{curve_path.name}); below about 15 pA they are the model's Δt with the counter left out, because "
-              "a conversion there outlasts the 16-bit counter. The points are the transfer and faint benches of "
-              "the extracted run.", "",
+              "a conversion there outlasts the 16-bit counter. Each line starts at the dark current of its "
+              f"corner ({number(1e12 * dark_current(temperatures['ff_1p32v_70c']), 3)} pA at ff_1p32v_70c), "
+              "because I includes it. The points are the transfer and faint benches of the extracted run.", "",
               ".. image:: datasheet_swing.png", "",
               f"Swing of {len(swings)} mismatch samples at tt, extracted run: mean {number(mean)} mV, sigma "
               f"{number(sigma, 3)} mV ({number(100 * sigma / mean, 3)} % of the mean, untrimmed).", "",

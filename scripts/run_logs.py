@@ -2,7 +2,8 @@
 import math
 import re
 
-FIGURE = re.compile(r"^(\w+)\s+=\s+(\S+)\s*$")
+# ngspice prefixes a vector of another plot with the plot's name (noise4.total_uv)
+FIGURE = re.compile(r"^(?:[A-Za-z]\w*\.)?(\w+)\s+=\s+(\S+)\s*$")
 
 
 class RunError(Exception):

@@ -111,3 +111,31 @@ def test_codes_read_and_rejected(tmp_path):
         datasheet.read_codes(tmp_path / "garbled.csv")
     with pytest.raises(datasheet.RunError, match="no histogram record"):
         datasheet.read_codes(tmp_path / "missing.csv")
+
+
+def test_bench_figure_from_either_log(tmp_path):
+    deck = tmp_path / "spec" / "noise" / "tt"
+    deck.mkdir(parents=True)
+    (deck / "run.log").write_text("total_uv = 1.275e+02\n")
+    command = tmp_path / "spec" / "model" / "ss_1p08v_0c"
+    command.mkdir(parents=True)
+    (command / "command.log").write_text("time_error_pct = 0.19\ncode_error_counts = 0\n")
+    assert datasheet.bench_figure(tmp_path, "noise", "tt", "total_uv") == 127.5
+    assert datasheet.bench_figure(tmp_path, "model", "ss_1p08v_0c", "time_error_pct") == 0.19
+    with pytest.raises(datasheet.RunError, match="no run log"):
+        datasheet.bench_figure(tmp_path, "model", "tt", "time_error_pct")
+
+
+def test_figure_of_another_plot(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("const.integration_uv = 7.38e+01\nnoise4.total_uv = 1.2754e+02\nphase_margin_deg = 9.36e+01\n")
+    assert datasheet.named(log, "total_uv") == 127.54
+    assert datasheet.named(log, "integration_uv") == 73.8
+    assert datasheet.named(log, "phase_margin_deg") == 93.6
+
+
+def test_reachable_starts_at_the_dark_current():
+    points = [(10e-12, 160.0, False), (41.5e-12, 139.0, True), (1e-9, 135.0, True)]
+    assert datasheet.reachable(points, 70) == points[1:]
+    assert datasheet.reachable(points, 27) == points
+    assert datasheet.reachable(points, 0) == points
