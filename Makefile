@@ -54,7 +54,10 @@ readme:
 	@{ sed '/<!-- results table: begin -->/q' README.md; \
 	  echo; \
 	  echo "Copied by \`make readme\` from signoff's spec/table.md of \`make signoff\` at commit $$(paste -sd' ' build/signoff/run_commit)."; \
-	  for table in $(RUN_TABLES); do echo; echo "$$table:"; echo; cat $$table; done; \
+	  for table in $(RUN_TABLES); do \
+	    report=$$(dirname $$(dirname $$table))/report.json; \
+	    verdict=$$($(PYTHON) -c 'import json, sys; print(json.load(open(sys.argv[1]))["verdict"])' $$report) || exit 1; \
+	    echo; echo "$$table (verdict SIGNOFF $$verdict):"; echo; cat $$table; done; \
 	  echo; \
 	  sed -n '/<!-- results table: end -->/,$$p' README.md; } > build/README.md.new
 	@mv build/README.md.new README.md

@@ -161,11 +161,13 @@ The switch is two NMOS devices in series at W/L = 0.5/0.13 um, with a PMOS
 that pulls their middle node to vdda while they are off. The device on the pd
 side then sees its own source at V(pd) and its gate at 0 V, so its leakage
 into pd falls as exp(−V(pd)/UT). The length is the kit's minimum because in
-sg13_lv the threshold peaks at short lengths, so a longer switch leaks more,
-as the table of the generated results shows for the device alone at
-ff_1p32v_70c with its source at pd's trip level. A net current of a few
-picoamps at the trip costs about a fifth of its share of the transfer at
-100 pA.
+sg13_lv the threshold peaks at short lengths, so a longer switch leaks more.
+The table under "Switch leakage against length" below shows this for the
+device alone at ff_1p32v_70c, with its source at pd's trip level. The
+leakage falls steeply as pd rises above the trip level, so over a whole
+conversion it averages about a quarter of its value at the trip. In the
+run named under "Results", I·Δt at ff_1p32v_70c is 136.7 fC at 100 pA
+against 135.0 fC at 316 pA, 1.3 % more, most of it from this leakage.
 
 Limits of use
 -------------
@@ -174,15 +176,346 @@ Limits of use
   and the reset time constants together and are not characterised.
 - Under-range: below about 15 pA at typical a conversion outlasts the 16-bit
   counter, and the code reads 65,535 with timeout set. It is an under-range
-  flag, not a dark detector, because at 70 °C the dark current alone (about
-  41 pA) converts in about 3 ms.
+  flag, not a dark detector, because at 70 °C the dark current alone
+  (41.5 pA) converts in about 3.3 ms (135 fC over 41.5 pA).
 - Over-range: above about 150 nA the detector trips before edge 9, and the
-  conversion ends with overrange set and a code near 9. Above I_RST (about
-  1.6 uA) the reset cannot hold pd up, and the same flag reports it. The
-  bright bench runs one such conversion at 2 uA on transistors.
+  conversion ends with overrange set and a code of 9 or 10. Above I_RST
+  (about 1.7 uA, given per corner in the model's table) the reset cannot hold
+  pd up, and the same flag reports it. The bright bench runs one such
+  conversion at 2 uA on transistors.
 - The photodiode is taken as 1 pF. The trip charge scales with the
   capacitance on pd, and every figure below assumes that value.
 
 .. generated results: begin
+
+.. Written by scripts/datasheet.py (make datasheet); do not edit by hand.
+
+Results
+-------
+
+The extracted figures come from `make signoff` at commit 3a61434, in which signoff simulated the extracted layout of lpw_core (Magic's capacitance extraction) with the schematic of lpw_driver. signoff labels these figures "schematic" in its own tables, because lpw_driver is in every bench. The schematic figures come from `make schematic-run` at commit 3a61434, the same benches on the schematic of lpw_core. The model's figures come from the model bench of the extracted run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - unit
+     - limit
+     - tt (schematic / extracted)
+     - ss_1p08v_0c (schematic / extracted)
+     - ff_1p32v_70c (schematic / extracted)
+   * - trip_charge
+     - fC
+     - ≥ 80 and ≤ 160
+     - 120.9 / 121.1
+     - – / –
+     - – / –
+   * - linearity
+     - %
+     - ≤ 5
+     - 2.315 / 2.742
+     - 2.334 / 2.74
+     - 2.126 / 2.533
+   * - swing_match
+     - 
+     - ≤ 0.02
+     - 0.008885 / 0.007052
+     - – / –
+     - – / –
+   * - noise
+     - uV
+     - ≤ 500
+     - 129.2 / 127.5
+     - 103.8 / 103.3
+     - 158.1 / 156.2
+   * - model_codes
+     - counts
+     - ≤ 2
+     - 1 / 0
+     - 0 / 0
+     - 0 / 1
+   * - supply_current
+     - nA
+     - ≤ 1000
+     - 353.3 / 348.1
+     - – / –
+     - – / –
+   * - model_time
+     - %
+     - ≤ 3
+     - 0.2179 / 0.2661
+     - 0.1837 / 0.1868
+     - 0.4628 / 0.3456
+   * - convert_typical
+     - counts
+     - ≥ 640 and ≤ 1280
+     - 969 / 970
+     - – / –
+     - – / –
+   * - convert
+     - counts
+     - ≥ 48 and ≤ 200
+     - 101 / 101
+     - 87 / 87
+     - 112 / 112
+   * - reset_stability
+     - deg
+     - ≥ 60
+     - 94.17 / 93.61
+     - 84.17 / 81.63
+     - 95.88 / 95.61
+   * - logic_bench
+     - 
+     - ≤ 0
+     - 0 / 0
+     - – / –
+     - – / –
+   * - logic_reset
+     - 
+     - ≤ 0
+     - 0 / 0
+     - – / –
+     - – / –
+   * - flow_setup
+     - ns
+     - ≥ 0
+     - 30.89 / 30.89
+     - – / –
+     - – / –
+   * - flow_hold
+     - ns
+     - ≥ 0
+     - 0.1244 / 0.1244
+     - – / –
+     - – / –
+   * - flow_routing
+     - 
+     - ≤ 0
+     - 0 / 0
+     - – / –
+     - – / –
+   * - linearity_faint
+     - %
+     - ≤ 5
+     - 0.9578 / 0.7374
+     - – / –
+     - – / –
+   * - noise_low
+     - uV
+     - ≤ 300
+     - 129.2 / 127.5
+     - 103.8 / 103.3
+     - 158.1 / 156.2
+   * - sense_weak_inversion
+     - 
+     - ≥ 0.85
+     - 0.9034 / 0.9034
+     - 0.8738 / 0.8738
+     - 0.9201 / 0.9201
+   * - bright_overrange
+     - 
+     - ≥ 1
+     - 1 / 1
+     - 1 / 1
+     - 1 / 1
+   * - bright_timeout
+     - 
+     - ≤ 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+
+Sensing transistor
+------------------
+
+Operating point of lpw_sense alone, diode-connected, at the nominal I_INT (50 nA) and I_RST (1.65 uA), from the sense_op bench of the extracted run (the device is the same in both runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - V_GS at I_INT (mV)
+     - V_GS at I_RST (mV)
+     - g_m/I_D at I_INT (1/V)
+     - g_m/I_D at I_RST (1/V)
+     - ratio
+   * - tt
+     - 254.3
+     - 374.5
+     - 29.89
+     - 27
+     - 0.9034
+   * - ss_1p08v_0c
+     - 349.9
+     - 452.9
+     - 35.24
+     - 30.8
+     - 0.8738
+   * - ff_1p32v_70c
+     - 151
+     - 287
+     - 26.33
+     - 24.23
+     - 0.9201
+
+Switch leakage against length
+-----------------------------
+
+Off current of one 0.5 um wide sg13_lv NMOS at ff_1p32v_70c, gate and bulk at 0 V, drain at vdda and source at pd's trip level (0.154 V), from `signoff sim signoff/lipwmfront.toml switch_leakage --corner ff_1p32v_70c` at commit e0f5cbb.
+
+.. list-table::
+   :header-rows: 1
+
+   * - L (um)
+     - 0.13
+     - 0.2
+     - 0.3
+     - 0.5
+     - 1
+     - 2
+     - 4
+   * - leakage (pA)
+     - 6.61
+     - 14.2
+     - 24.3
+     - 31.6
+     - 29.1
+     - 20.9
+     - 13.3
+
+Transfer and swing
+------------------
+
+.. image:: datasheet_transfer.png
+
+I·Δt against the diode current. The lines are the model (`make transfer-curve`, transfer_curve.csv); below about 15 pA they are the model's Δt with the counter left out, because a conversion there outlasts the 16-bit counter. Each line starts at the dark current of its corner (41.5 pA at ff_1p32v_70c), because I includes it. The points are the transfer and faint benches of the extracted run.
+
+.. image:: datasheet_swing.png
+
+Swing of 40 mismatch samples at tt, extracted run: mean 121.1 mV, sigma 0.854 mV (0.705 % of the mean, untrimmed).
+
+The model's codes of 1000 conversions at 1 nA at tt, with its noise at pd (`make histogram`, histogram_1n.csv), have a mean of 969.07 and a sigma of 0.65 counts, from 967 to 971.
+
+Noise
+-----
+
+.. image:: datasheet_noise.png
+
+The noise at pd is an estimate from .noise at the integration point (ngspice has no periodic noise analysis), with the reset kT/C from .noise at the reset point added. The worst corner is ff_1p32v_70c, at 156.2 uV rms from 1 Hz to 100 kHz; the plot is its spectrum at the integration point.
+
+The photodiode's own shot noise belongs to the sensor and is not counted in that figure. Its dark current alone gives 90 uV rms at 27 °C and 580 uV at 70 °C from 1 Hz, on the 1 pF that the model's fit puts on pd at tt. Over one conversion the photocurrent's shot noise on the trip charge is sqrt(q·Q), 139 uV at pd, or 0.12 % of the code at any light level.
+
+Model against the transistors
+-----------------------------
+
+model/lpw_model.sv is fitted at each corner from block runs of the extracted lpw_core at 100 pA, 316 pA and 3.16 nA, an .op at the trip level and .noise, and never at 1 nA or 10 nA, so the comparison at those currents tests a prediction. Model bench of the extracted run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_1p08v_0c
+     - ff_1p32v_70c
+   * - trip charge (fC)
+     - 120.6
+     - 103.9
+     - 135
+   * - swing (mV)
+     - 120.5
+     - 103.7
+     - 134.4
+   * - t_0 (ns)
+     - 364.4
+     - 337.5
+     - 461.2
+   * - k (ns at 1 nA)
+     - -34.44
+     - 53.6
+     - -69.05
+   * - I_leak at the trip level (pA)
+     - -0.01067
+     - -0.004232
+     - 6.582
+   * - I_leak over the ramp (pA)
+     - -0.04357
+     - -0.01464
+     - 1.568
+   * - noise at pd (uV rms)
+     - 73.87
+     - 63.13
+     - 104.8
+   * - I_RST (nA)
+     - 1704
+     - 1694
+     - 1720
+   * - channel, first code at 10 nA
+     - 101
+     - 87
+     - 112
+   * - model, first code at 10 nA
+     - 101
+     - 87
+     - 113
+   * - channel, second code at 10 nA
+     - 101
+     - 87
+     - 112
+   * - model, second code at 10 nA
+     - 101
+     - 87
+     - 113
+   * - code error at 10 nA (counts)
+     - 0
+     - 0
+     - 1
+   * - channel, Δt at 1 nA (us)
+     - 121.1
+     - 104.3
+     - 134.8
+   * - model, Δt at 1 nA (us)
+     - 120.8
+     - 104.1
+     - 135.3
+   * - time error at 1 nA (%)
+     - 0.2661
+     - 0.1868
+     - 0.3456
+
+Over-range
+----------
+
+One conversion of lipwmfront with lpw_control at 2 uA (bright bench, extracted run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - overrange
+     - timeout
+     - code
+   * - tt
+     - 1
+     - 0
+     - 9
+   * - ss_1p08v_0c
+     - 1
+     - 0
+     - 9
+   * - ff_1p32v_70c
+     - 1
+     - 0
+     - 9
+
+Layout
+------
+
+.. image:: lpw_core_layout.png
+
+lpw_core as drawn by layout/lpw_core.py (picture by layout/picture.py).
+
+.. image:: lpw_control_layout.png
+
+lpw_control after the stock OpenROAD flow (picture by flow/picture.py).
 
 .. generated results: end

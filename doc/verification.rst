@@ -6,7 +6,9 @@ every row of the specification and simulates the whole channel at the three
 corners, with lpw_core taken from its extracted layout and lpw_driver from
 its schematic. signoff/lipwmfront_core.toml signs off the drawn core alone:
 DRC, LVS, capacitance extraction, the reset loop of the core and its area.
-The figures on this page come from the runs below.
+The figures on this page come from the runs below. The later whole run that
+added the model, logic and flow rows, and its schematic counterpart, are set
+out per corner in the datasheet.
 
 .. list-table::
    :header-rows: 1
