@@ -5,6 +5,7 @@ CONFIG ?= signoff/lipwmfront.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= transfer
 CORNER ?= tt
+CORNERS := tt ss_1p08v_0c ff_1p32v_70c
 
 .PHONY: all bench channel signoff pytest test readme clean
 

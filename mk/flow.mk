@@ -14,5 +14,4 @@ $(FLOW_GDS): $(FLOW_SOURCES)
 	bash flow/run.sh $(FLOW_WORK)
 
 flow-picture: $(FLOW_GDS)
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=$(FLOW_GDS) \
-	  -rd png=doc/lpw_control_layout.png -rd size=600x400 -r layout/picture.py
+	$(KLAYOUT) -rd gds=$(FLOW_GDS) -rd png=doc/lpw_control_layout.png -rd size=600x400 -r layout/picture.py

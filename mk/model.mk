@@ -1,7 +1,6 @@
 # lpw_model's corner files: the model bench at each corner, copied to model/corners for the logic bench
 
 MODEL_CONFIG := signoff/lipwmfront.toml
-MODEL_CORNERS := tt ss_1p08v_0c ff_1p32v_70c
 MODEL_RUNS := build/signoff/lipwmfront.sim.model/spec/model
 
 # every run empties the bench's folder, so each corner file is copied before the next run;
@@ -21,4 +20,4 @@ endef
 model-corners: all
 	@mkdir -p build/model_corners model/corners
 	$(call record_commit,build/model_corners/commit)
-	$(foreach corner,$(MODEL_CORNERS),$(call model_corner,$(corner)))
+	$(foreach corner,$(CORNERS),$(call model_corner,$(corner)))

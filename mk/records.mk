@@ -2,7 +2,6 @@
 # make transfer-curve, make histogram
 
 RECORDS_BUILD := build/records
-RECORD_CORNERS := tt ss_1p08v_0c ff_1p32v_70c
 RECORD_SOURCES := rtl/lpw_control.sv model/lpw_model.sv model/records_tb.sv
 
 .PHONY: transfer-curve histogram
@@ -21,12 +20,12 @@ endef
 
 transfer-curve: $(RECORDS_BUILD)/records.vvp
 	@mkdir -p doc/records
-	$(call record_header,transfer-curve,$(RECORD_CORNERS),$(RECORDS_BUILD)/transfer_curve.csv)
-	set -e; for corner in $(RECORD_CORNERS); do \
+	$(call record_header,transfer-curve,$(CORNERS),$(RECORDS_BUILD)/transfer_curve.csv)
+	set -e; for corner in $(CORNERS); do \
 	  vvp -n $< +record=transfer +corner=$$corner +model_corner=model/corners/$$corner.params \
 	    +out=$(RECORDS_BUILD)/transfer_$$corner.csv; \
 	done
-	set -e; first=1; for corner in $(RECORD_CORNERS); do \
+	set -e; first=1; for corner in $(CORNERS); do \
 	  if [ $$first = 1 ]; then cat $(RECORDS_BUILD)/transfer_$$corner.csv; first=0; \
 	  else tail -n +2 $(RECORDS_BUILD)/transfer_$$corner.csv; fi; \
 	done >> $(RECORDS_BUILD)/transfer_curve.csv

@@ -6,7 +6,7 @@ import statistics
 import sys
 import tomllib
 
-from run_logs import RunError, figure, figures, named  # noqa: F401
+from run_logs import RunError, figure, figures, named, sample_figures  # noqa: F401
 
 # crossing, its corner and the variable moved, in the order of the table
 CROSSINGS = [
@@ -28,10 +28,7 @@ SWING_CORNERS = ["ss_1p08v_0c", "ff_1p32v_70c"]
 
 def swing_spread(folder, samples):
     """sigma/mean of swing_mv over the mismatch samples below folder."""
-    logs = sorted(folder.glob("*/run.log"))
-    if len(logs) != samples:
-        raise RunError(f"{folder}: {len(logs)} samples, expected {samples}")
-    swings = [named(log, "swing_mv") for log in logs]
+    swings = sample_figures(folder, "*", "swing_mv", samples)
     return statistics.stdev(swings) / statistics.mean(swings), min(swings), max(swings)
 
 

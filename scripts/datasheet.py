@@ -4,10 +4,11 @@ import argparse
 import csv
 import math
 import pathlib
+import statistics
 import sys
 import tomllib
 
-from run_logs import RunError, named
+from run_logs import RunError, named, sample_figures
 
 CORNERS = ["tt", "ss_1p08v_0c", "ff_1p32v_70c"]
 ELECTRON = 1.602176634e-19
@@ -96,10 +97,7 @@ def read_spectrum(path):
 
 def swing_samples(run, samples):
     """swing_mv of each mismatch sample at tt."""
-    logs = sorted((run / "spec" / "swing").glob("tt_sample_*/run.log"))
-    if len(logs) != samples:
-        raise RunError(f"{run}: {len(logs)} swing samples at tt, expected {samples}")
-    return [named(log, "swing_mv") for log in logs]
+    return sample_figures(run / "spec" / "swing", "tt_sample_*", "swing_mv", samples)
 
 
 def bench_figure(run, bench, corner, name):
@@ -208,8 +206,7 @@ def read_codes(path):
 
 
 def mean_and_sigma(values):
-    mean = sum(values) / len(values)
-    return mean, math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    return statistics.mean(values), statistics.stdev(values)
 
 
 def reachable(points, temperature):
@@ -217,12 +214,22 @@ def reachable(points, temperature):
     return [point for point in points if point[0] >= dark_current(temperature) * (1 - 1e-9)]
 
 
-def plot_transfer(run, curve, temperatures, path):
+def pyplot():
+    """matplotlib's pyplot without a display; imported here, so the tests need no matplotlib."""
     import matplotlib
     matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    import matplotlib.pyplot
+    return matplotlib.pyplot
 
-    figure_, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+
+def save(figure_, path):
+    figure_.tight_layout()
+    figure_.savefig(path)
+    pyplot().close(figure_)
+
+
+def plot_transfer(run, curve, temperatures, path):
+    figure_, axes = pyplot().subplots(figsize=(6, 3.6), dpi=100)
     for corner, colour in zip(CORNERS, ["C0", "C1", "C3"]):
         model = reachable(sorted(curve[corner]), temperatures[corner])
         axes.semilogx([p[0] for p in model], [p[1] for p in model], color=colour, label=f"model, {corner}")
@@ -233,39 +240,25 @@ def plot_transfer(run, curve, temperatures, path):
     axes.set_ylabel("I·Δt (fC)")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=6, ncol=2, loc="center left")
-    figure_.tight_layout()
-    figure_.savefig(path)
-    plt.close(figure_)
+    save(figure_, path)
 
 
 def plot_swing(swings, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure_, axes = plt.subplots(figsize=(6, 3), dpi=100)
+    figure_, axes = pyplot().subplots(figsize=(6, 3), dpi=100)
     axes.hist(swings, bins=12, color="C0")
     axes.set_xlabel("swing at tt (mV)")
     axes.set_ylabel("samples")
-    figure_.tight_layout()
-    figure_.savefig(path)
-    plt.close(figure_)
+    save(figure_, path)
 
 
 def plot_noise(frequencies, densities, corner, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure_, axes = plt.subplots(figsize=(6, 3), dpi=100)
+    figure_, axes = pyplot().subplots(figsize=(6, 3), dpi=100)
     axes.loglog(frequencies, [1e9 * density for density in densities], color="C3")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("noise at pd (nV/√Hz)")
     axes.set_title(f"integration point, {corner}", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
-    figure_.tight_layout()
-    figure_.savefig(path)
-    plt.close(figure_)
+    save(figure_, path)
 
 
 # the generated section

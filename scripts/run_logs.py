@@ -39,3 +39,11 @@ def figure(folder, name):
     if len(logs) != 1:
         raise RunError(f"{folder}: {len(logs)} run logs, expected one")
     return named(logs[0], name)
+
+
+def sample_figures(folder, pattern, name, samples):
+    """name from each mismatch sample's run.log below folder, exactly samples of them."""
+    logs = sorted(folder.glob(f"{pattern}/run.log"))
+    if len(logs) != samples:
+        raise RunError(f"{folder}: {len(logs)} samples, expected {samples}")
+    return [named(log, name) for log in logs]
