@@ -20,12 +20,18 @@ rbias ibias 0 1g
 vrst rst_src 0 {vdd}
 vboost boost_src 0 {vdd}
 vboost_b boost_b_src 0 0
+vrst_b rst_b_src 0 0
+vsleep sleep_src 0 0
+vsleep_b sleep_b_src 0 {vdd}
 rrst rst_src rst 1k
 rboost boost_src boost 1k
 rboost_b boost_b_src boost_b 1k
+rrst_b rst_b_src rst_b 1k
+rsleep sleep_src sleep 1k
+rsleep_b sleep_b_src sleep_b 1k
 
 * lpw_core with its pd join open for the probe
-xcore vdda vss pd pd_gate ibias rst boost boost_b trip lpw_core
+xcore vdda vss pd pd_gate ibias rst rst_b boost boost_b sleep sleep_b trip lpw_core
 ctrip trip 0 5f
 
 * probe: voltage in series, current into the gate side

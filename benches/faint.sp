@@ -3,11 +3,15 @@
 .include spice/lipwmfront.sp
 .include benches/include/photodiode_bench.inc
 
+.csparam v10={0.1*vdd}
+.csparam v90={0.9*vdd}
+
 .control
 set num_threads=1
 save v(rst_sw) v(trip)
 compose currents values 10p 31.6p 1n
 let charges = currents*0
+let rises = currents*0
 let k = 0
 foreach inow 10p 31.6p 1n
   alterparam iin=$inow
@@ -18,6 +22,9 @@ foreach inow 10p 31.6p 1n
   tran 1n $&tstop 0 $&tmax
   meas tran t0 when v(rst_sw)=vdhalf fall=2
   meas tran t1 when v(trip)=vhalf rise=last
+  meas tran trip10 when v(trip)=v10 rise=last
+  meas tran trip90 when v(trip)=v90 rise=last
+  let rises[k] = trip90 - trip10
   if t1 < t0
     echo "no crossing by the end of the run, so the charge printed is a lower bound"
     let t1 = tstop
@@ -31,5 +38,7 @@ let charge_31p6_fc = 1e15*charges[1]
 let charge_1n_fc = 1e15*charges[2]
 let error_pct = 100*vecmax(abs(charges/charges[2] - 1))
 print charge_10p_fc charge_31p6_fc charge_1n_fc error_pct
+let trip_rise_10p_ns = 1e9*rises[0]
+print trip_rise_10p_ns
 .endc
 .end

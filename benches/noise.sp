@@ -16,11 +16,15 @@ ibias_held ibias_held 0 50n
 rbias_held ibias_held 0 1g
 vrst_held rst_held 0 0
 vboost_held boost_held 0 0
-xcore_held vdda vss pd_held pd_held ibias_held rst_h boost_h boost_b_h trip_held lpw_core
-xdriver_held vdda vss rst_held boost_held rst_h boost_h boost_b_h lpw_driver
+vsleep_held sleep_held 0 0
+xcore_held vdda vss pd_held pd_held ibias_held rst_h rst_b_h boost_h boost_b_h sleep_h sleep_b_h trip_held lpw_core
+xdriver_held vdda vss rst_held boost_held sleep_held rst_h rst_b_h boost_h boost_b_h sleep_h sleep_b_h lpw_driver
 cwire_rst_held rst_h vss 5f
 cwire_boost_held boost_h vss 3f
 cwire_boost_b_held boost_b_h vss 3f
+cwire_rst_b_held rst_b_h vss 3f
+cwire_sleep_held sleep_h vss 5f
+cwire_sleep_b_held sleep_b_h vss 5f
 ctrip_held trip_held 0 5f
 
 * integration operating point, lipwmfront with the pd join opened
@@ -33,11 +37,15 @@ ibias_int ibias_int 0 50n
 rbias_int ibias_int 0 1g
 vrst_int rst_int 0 0
 vboost_int boost_int 0 0
-xcore_int vdda vss pd_int gate_int ibias_int rst_i boost_i boost_b_i trip_int lpw_core
-xdriver_int vdda vss rst_int boost_int rst_i boost_i boost_b_i lpw_driver
+vsleep_int sleep_int 0 0
+xcore_int vdda vss pd_int gate_int ibias_int rst_i rst_b_i boost_i boost_b_i sleep_i sleep_b_i trip_int lpw_core
+xdriver_int vdda vss rst_int boost_int sleep_int rst_i rst_b_i boost_i boost_b_i sleep_i sleep_b_i lpw_driver
 cwire_rst_int rst_i vss 5f
 cwire_boost_int boost_i vss 3f
 cwire_boost_b_int boost_b_i vss 3f
+cwire_rst_b_int rst_b_i vss 3f
+cwire_sleep_int sleep_i vss 5f
+cwire_sleep_b_int sleep_b_i vss 5f
 ctrip_int trip_int 0 5f
 
 * input of the noise analysis, in the pd join of lipwmfront
@@ -51,7 +59,8 @@ ibias_rst ibias_rst 0 50n
 rbias_rst ibias_rst 0 1g
 vrst_rst rst_rst 0 {vddd}
 vboost_rst boost_rst 0 {vddd}
-xrst vdda vss pd_rst ibias_rst rst_rst boost_rst trip_rst lipwmfront
+vsleep_rst sleep_rst 0 0
+xrst vdda vss pd_rst ibias_rst rst_rst boost_rst sleep_rst trip_rst lipwmfront
 ctrip_rst trip_rst 0 5f
 
 .csparam vmid={vdd/2}

@@ -19,15 +19,19 @@ rbias ibias 0 1g
 * reset held, controls through 1 kOhm
 vrst rst_src 0 {vddd}
 vboost boost_src 0 {vddd}
+vsleep sleep 0 0
 rrst rst_src rst_sw 1k
 rboost boost_src boost_sw 1k
 
 * lipwmfront with its pd join opened for the probe
-xcore vdda vss pd pd_gate ibias rst boost boost_b trip lpw_core
-xdriver vdda vss rst_sw boost_sw rst boost boost_b lpw_driver
+xcore vdda vss pd pd_gate ibias rst rst_b boost boost_b sleep_core sleep_core_b trip lpw_core
+xdriver vdda vss rst_sw boost_sw sleep rst rst_b boost boost_b sleep_core sleep_core_b lpw_driver
 cwire_rst rst vss 5f
 cwire_boost boost vss 3f
 cwire_boost_b boost_b vss 3f
+cwire_rst_b rst_b vss 3f
+cwire_sleep sleep_core vss 5f
+cwire_sleep_b sleep_core_b vss 5f
 ctrip trip 0 5f
 
 * probe: voltage in series, current into the gate side

@@ -1,5 +1,5 @@
 * lpw_detector: current-starved inverter and a fast second inverter, vc to trip
-.subckt lpw_detector vdda vss vc starve trip
+.subckt lpw_detector vdda vss vc starve rst_b trip
 * first stage, starved by one mirror unit
 * wide short NMOS, so it trips near 0.25 V at typical, just above vc's resting level
 * and still leaks under a tenth of the starving current at vc = 0 when fast and hot

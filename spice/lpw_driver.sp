@@ -1,9 +1,13 @@
-* lpw_driver: buffers for rst and boost, both polarities of boost
-.subckt lpw_driver vdda vss rst_sw boost_sw rst boost boost_b
-* rst path
-xmp1 rst_b rst_sw vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
+* lpw_driver: buffers for rst, boost and sleep, both polarities of each
+.subckt lpw_driver vdda vss rst_sw boost_sw sleep_in rst rst_b boost boost_b sleep sleep_b
+* rst path: sleep forces the reset, so the switch stays closed whatever rst_sw does
+xmp1a rst_or rst_sw vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
 + as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmn1 rst_b rst_sw vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmp1b rst_b sleep_in rst_or vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
++ as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmn1a rst_b rst_sw vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
++ as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmn1b rst_b sleep_in vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmp2 rst rst_b vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -19,4 +23,14 @@ xmp4 boost boost_b vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmn4 boost boost_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* sleep path
+xmp5 sleep_b sleep_in vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
++ as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmn5 sleep_b sleep_in vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
++ as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmp6 sleep sleep_b vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
++ as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmn6 sleep sleep_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
++ as=0.051p ad=0.051p ps=0.98u pd=0.98u
 .ends lpw_driver

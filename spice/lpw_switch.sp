@@ -1,5 +1,5 @@
 * lpw_switch: reset switch between vc and pd, with a guarded middle node
-.subckt lpw_switch pd vc rst vdda vss
+.subckt lpw_switch pd vc rst rst_b gate vdda vss
 * short devices, because the threshold peaks at minimum L in this kit and keeps the off leakage low
 * W of 0.5 um for R_on near 120 kOhm each at the slow corner with pd at 0.5 V
 xmpd pd rst mid vss sg13_lv_nmos w=0.5u l=0.13u ng=1

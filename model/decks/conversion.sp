@@ -3,6 +3,8 @@
 
 .param treset=16u
 .param tgap=125n
+* boost only for the last part of each reset, as lpw_control drives it
+.param tboost=5u
 .param qmax=170f
 .param tconv1={1.5*qmax/iin}
 .param tedge0={treset+tconv1+treset}
@@ -21,19 +23,26 @@ vpdsense pdiode pd 0
 ibias ibias 0 50n
 rbias ibias 0 1g
 
-* rst, boost and boost_b in place of lpw_driver, through 1 kOhm with 2 ns edges
+* rst, boost, sleep and their complements in place of lpw_driver, through 1 kOhm with 2 ns edges
 vrst rst_src 0 pwl(0 {vdd} {treset} {vdd} {treset+2n} 0 {treset+tconv1} 0
 + {treset+tconv1+2n} {vdd} {tedge0} {vdd} {tedge0+2n} 0)
-vboost boost_src 0 pwl(0 {vdd} {treset+tgap} {vdd} {treset+tgap+2n} 0 {treset+tconv1} 0
-+ {treset+tconv1+2n} {vdd} {tedge0+tgap} {vdd} {tedge0+tgap+2n} 0)
-vboost_b boost_b_src 0 pwl(0 0 {treset+tgap} 0 {treset+tgap+2n} {vdd} {treset+tconv1} {vdd}
-+ {treset+tconv1+2n} 0 {tedge0+tgap} 0 {tedge0+tgap+2n} {vdd})
+vrst_b rst_b_src 0 pwl(0 0 {treset} 0 {treset+2n} {vdd} {treset+tconv1} {vdd}
++ {treset+tconv1+2n} 0 {tedge0} 0 {tedge0+2n} {vdd})
+vboost boost_src 0 pwl(0 0 {treset-tboost} 0 {treset-tboost+2n} {vdd} {treset+tgap} {vdd}
++ {treset+tgap+2n} 0 {tedge0-tboost} 0 {tedge0-tboost+2n} {vdd} {tedge0+tgap} {vdd} {tedge0+tgap+2n} 0)
+vboost_b boost_b_src 0 pwl(0 {vdd} {treset-tboost} {vdd} {treset-tboost+2n} 0 {treset+tgap} 0
++ {treset+tgap+2n} {vdd} {tedge0-tboost} {vdd} {tedge0-tboost+2n} 0 {tedge0+tgap} 0 {tedge0+tgap+2n} {vdd})
+vsleep sleep_src 0 0
+vsleep_b sleep_b_src 0 {vdd}
 rrst rst_src rst 1k
 rboost boost_src boost 1k
 rboost_b boost_b_src boost_b 1k
+rrst_b rst_b_src rst_b 1k
+rsleep sleep_src sleep 1k
+rsleep_b sleep_b_src sleep_b 1k
 
 * the core with pd_gate and pd joined, trip into the synchroniser's load
-xcore vdda vss pd pd ibias rst boost boost_b trip lpw_core
+xcore vdda vss pd pd ibias rst rst_b boost boost_b sleep sleep_b trip lpw_core
 ctrip trip 0 5f
 
 .csparam iin={iin}

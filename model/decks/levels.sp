@@ -17,7 +17,10 @@ vboost_b_held boost_b_held_src 0 {vdd}
 rrst_held rst_held_src rst_held 1k
 rboost_held boost_held_src boost_held 1k
 rboost_b_held boost_b_held_src boost_b_held 1k
-xheld vdda vss pd_held pd_held ibias_held rst_held boost_held boost_b_held trip_held lpw_core
+vrst_b_held rst_b_held 0 {vdd}
+vsleep_held sleep_held 0 0
+vsleep_b_held sleep_b_held 0 {vdd}
+xheld vdda vss pd_held pd_held ibias_held rst_held rst_b_held boost_held boost_b_held sleep_held sleep_b_held trip_held lpw_core
 ctrip_held trip_held 0 5f
 
 * reset state: pd held at 0 V, so the sensing transistor is off and the source takes all of I_RST
@@ -30,7 +33,10 @@ vboost_b_reset boost_b_reset_src 0 0
 rrst_reset rst_reset_src rst_reset 1k
 rboost_reset boost_reset_src boost_reset 1k
 rboost_b_reset boost_b_reset_src boost_b_reset 1k
-xreset vdda vss pd_reset pd_reset ibias_reset rst_reset boost_reset boost_b_reset trip_reset lpw_core
+vrst_b_reset rst_b_reset 0 0
+vsleep_reset sleep_reset 0 0
+vsleep_b_reset sleep_b_reset 0 {vdd}
+xreset vdda vss pd_reset pd_reset ibias_reset rst_reset rst_b_reset boost_reset boost_b_reset sleep_reset sleep_b_reset trip_reset lpw_core
 ctrip_reset trip_reset 0 5f
 
 * reset state, pd free: its reset level
@@ -42,7 +48,10 @@ vboost_b_free boost_b_free_src 0 0
 rrst_free rst_free_src rst_free 1k
 rboost_free boost_free_src boost_free 1k
 rboost_b_free boost_b_free_src boost_b_free 1k
-xfree vdda vss pd_free pd_free ibias_free rst_free boost_free boost_b_free trip_free lpw_core
+vrst_b_free rst_b_free 0 0
+vsleep_free sleep_free 0 0
+vsleep_b_free sleep_b_free 0 {vdd}
+xfree vdda vss pd_free pd_free ibias_free rst_free rst_b_free boost_free boost_b_free sleep_free sleep_b_free trip_free lpw_core
 ctrip_free trip_free 0 5f
 
 * integration point for .noise: pd is held at the trip level by a current equal to what
@@ -59,7 +68,10 @@ vboost_b_int boost_b_int_src 0 {vdd}
 rrst_int rst_int_src rst_int 1k
 rboost_int boost_int_src boost_int 1k
 rboost_b_int boost_b_int_src boost_b_int 1k
-xint vdda vss pd_int gate_int ibias_int rst_int boost_int boost_b_int trip_int lpw_core
+vrst_b_int rst_b_int 0 {vdd}
+vsleep_int sleep_int 0 0
+vsleep_b_int sleep_b_int 0 {vdd}
+xint vdda vss pd_int gate_int ibias_int rst_int rst_b_int boost_int boost_b_int sleep_int sleep_b_int trip_int lpw_core
 ctrip_int trip_int 0 5f
 
 * noise input in the pd join, so every source refers to the sense gate through the real gain
