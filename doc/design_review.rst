@@ -193,3 +193,130 @@ plan, and no limit was eased.
      - The faint end of the model's transfer curve is its time with the
        counter left out, and the datasheet says so.
      - the model's transfer-curve record
+
+Review of the signed-off channel and of step 4
+----------------------------------------------
+
+The signed-off channel was then read and run as built: copies of the sign-off
+decks were run on the extracted core, and further runs measured the power
+split, a sleep-like state and the model at currents it was never fitted to
+(findings 19 to 25). The plan of step 4 was then read by one reviewer who had
+no part in it, by hand from the specification, the plan and the landed design
+(findings 26 to 31). Each finding was fixed in the plan, and no limit was
+eased. Findings marked "next step" belong to the low-power controller and the
+model's repair, which follow this step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The two inverters of the detector acted as one linear amplifier. At
+       100 pA trip rose in 3.1 us at tt and 7.5 us at ff_1p32v_70c (29 us at
+       10 pA), and the second inverter conducted up to 20.6 uA meanwhile,
+       140 of 461 nA at 1 nA at ff.
+     - a third of the supply at ff, and an edge no flip-flop accepts
+     - Regeneration from trip back into the detector, released in reset, a
+       starved second stage and the inner node held in sleep.
+     - trip_edge (transfer, every corner); supply_1n_corners; faint prints
+       the edge at 10 pA; fault ``detector_no_feedback``
+   * - 20
+     - The reset state drew I_RST (1.77 uA) for the whole 16 us reset and
+       whenever the controller idled, so a 10 nA cycle averaged 1.18 uA at
+       tt and 1.34 uA at ff.
+     - breaks the battery budget above about 3 nA and in idle
+     - boost_sw is high only for the last BOOST_CYCLES of the reset, and the
+       channel sleeps between conversions.
+     - supply_10n and supply_1n_corners (channel); sleep_current
+   * - 21
+     - With the middle node at vdda the pd-side switch device saw 1.17 V. A
+       −3σ device leaked 19.6 pA at the trip level at ff_1p32v_70c, and
+       100 pA landed 5.41 % off its 1 nA value with the sensing
+       transistor's own −3σ share.
+     - yield on linearity at the hot corner
+     - The middle node is held at or above pd's reset level (finding 26).
+     - linearity_hot_mismatch (40 samples at ff_1p32v_70c); transfer prints
+       the middle node and pd's mean current over the ramp
+   * - 22
+     - The model's noise was the integration noise alone, 74 uV at tt
+       against 127.5 uV with the reset kT/C, so its histogram showed half
+       the code noise.
+     - understates the code noise
+     - The model takes reset and integration noise over the detector's band.
+     - next step
+   * - 23
+     - The fitted detector delay was not monotonic in the current, and its
+       coefficient k changed sign between corners.
+     - risks model_codes and model_time away from the compared currents
+     - A delay law with k ≥ 0, measured from pd's crossing to trip, with a
+       block run at 31.6 nA and the fit's residual printed.
+     - next step
+   * - 24
+     - The code counts to the second synchroniser flop, so it exceeds
+       Δt × 8 MHz by 1 to 2 counts, and 10 × code at 10 nA was 4.1 % off the
+       1 nA code at tt.
+     - the user sees worse linearity than the rows
+     - lpw_control takes the synchroniser's latency off the count.
+     - next step
+   * - 25
+     - The datasheet gave no temperature coefficient of the trip charge, and
+       a stopped clock or an early release of rst_n gives a plausible wrong
+       code.
+     - minor
+     - The datasheet states the coefficient, that clk runs through a
+       conversion and that rst_n holds until vdda and ibias have settled.
+     - datasheet
+   * - 26
+     - Holding the middle node near pd's trip level makes it the pd-side
+       device's source whenever it is below pd. At ff 100 pA then moves by
+       −8 to −21 %.
+     - would break linearity at ff
+     - The middle node is held at or above pd's reset level at every corner,
+       never below pd, with margin over the holder's own mismatch.
+     - linearity at ff_1p32v_70c; linearity_hot_mismatch; transfer's
+       mid_margin_mv
+   * - 27
+     - After the flow lpw_control draws tens of microwatts at 8 MHz, about a
+       hundred times the analog channel, so power rows on vdda pass while
+       the IP misses its purpose.
+     - the controller sets the IP's power
+     - clk_req, clock gating and the controller's energy and leakage as
+       figures of the flow bench.
+     - next step (controller_energy, controller_leakage); power_10sps_analog
+       covers the analog channel alone
+   * - 28
+     - Asleep with the reference still sinking 50 nA, an opened ibias
+       connection leaves the sink no path but through the channel, and
+       lpw_driver alone leaked about 6 nA at ff.
+     - breaks sleep_current and power_10sps_analog
+     - In sleep the ibias pin is clamped to vss by a device that is on, the
+       driver leaks little, and the datasheet asks the system to turn its
+       reference off.
+     - sleep_current with the reference sinking; wake_first with the
+       reference stopped and restarted
+   * - 29
+     - A low-bias mode at ibias of 5 nA lowers pd's trip level at ff to about
+       64 mV, where the switch leaks as much as 100 pA of light.
+     - would fail its own rows
+     - The low-bias mode is dropped.
+     - none, not built
+   * - 30
+     - A range-1 row comparing the model with the transistors within 2 counts
+       at 100 pA asks for 0.1 % of Δt, which the model cannot give.
+     - a row that cannot pass
+     - The prescaler is checked against its own run's Δt.
+     - step 5 (range_code), not built
+   * - 31
+     - In lit sleep with the switch closed, pd fell to about −0.45 V, so the
+       switch's gate oxide saw about 1.7 V. The swap fault patched
+       lipwmfront's SPICE alone, which moves nothing once the channel is
+       drawn.
+     - reliability, and a fault that would not be caught
+     - In sleep vc is clamped to vss, so pd sits near 0 V through the closed
+       switch. Circuit faults in lipwmfront will patch its layout script too.
+     - sleep bench (switch_gate_max_mv); swap_rst_boost in step 5

@@ -38,7 +38,7 @@ PITCH_X = 5.1
 PITCH_Y = 5.0
 ARRAY_X = 1.9
 ARRAY_Y = 6.9
-IBIAS_X = 1.6
+GATE_TRACK_X = 1.6
 
 # bottom strip: vss, switch, bst bus
 VSS_TOP = 0.9
@@ -176,12 +176,12 @@ def draw(layout):
             bus_ends.append(x)
     parts.wire(cell, METAL1, [(min(bus_ends), BUS_Y), (max(bus_ends), BUS_Y)], 0.4)
 
-    # ibias: one track joins the gate lines and leaves on the left edge
+    # gate line: one track joins the rows' gate lines and leaves at the bottom edge for the sleep devices
     # Its vias sit beside the gate contacts rather than on them, to keep Via1 off Cont.
-    ibias_x = column_x[active_columns[0]] + IBIAS_X
+    gate_x = column_x[active_columns[0]] + GATE_TRACK_X
     for r in active_rows:
-        parts.via(cell, METAL1, METAL2, ibias_x, row_y[r] + GATE_Y)
-    parts.wire(cell, METAL2, [(ibias_x, row_y[active_rows[-1]] + GATE_Y), (ibias_x, BUS_Y), (0.2, BUS_Y)], 0.4)
+        parts.via(cell, METAL1, METAL2, gate_x, row_y[r] + GATE_Y)
+    parts.wire(cell, METAL2, [(gate_x, row_y[active_rows[-1]] + GATE_Y), (gate_x, 0.2)], 0.4)
 
     # vc and starve on their own tracks to the bottom edge
     for x, y in drain_nets.values():
@@ -222,13 +222,13 @@ def draw(layout):
     pins = {
         "vdda": parts.box(0, height - RAIL, width, height),
         "vss": parts.box(0, 0, width, VSS_TOP),
-        "ibias": parts.box(0, BUS_Y - 0.2, PIN_SIZE + 0.1, BUS_Y + 0.2),
+        "gate": bottom_pin(gate_x),
         "vc": bottom_pin(vc_x),
         "starve": bottom_pin(starve_x),
         "boost": bottom_pin(boost_x),
         "boost_b": bottom_pin(boost_b_x),
     }
-    for name in ("vc", "starve", "boost", "boost_b", "ibias"):
+    for name in ("vc", "starve", "boost", "boost_b", "gate"):
         cell.shapes(layout.layer(*METAL2)).insert(pins[name])
     return cell, pins
 
