@@ -32,5 +32,9 @@ let charge_10n_fc = 1e15*charges[2]
 let error_pct = 100*vecmax(abs(charges/charges[1] - 1))
 print charge_100p_fc charge_1n_fc charge_10n_fc
 print error_pct
+
+* 100 pA alone, where the switch's leakage shows
+let error_100p_pct = 100*(charges[0]/charges[1] - 1)
+print error_100p_pct
 .endc
 .end

@@ -11,11 +11,13 @@ from parts import METAL1, METAL2, METAL3
 import lpw_detector
 import lpw_input
 import lpw_mirror
+import lpw_sleep
 
 GDS = Path(__file__).resolve().parent.parent / "build" / "gds" / "lpw_core.gds"
 
 # block origins in um
-MIRROR_Y = 8.4
+MIRROR_Y = 9.8
+SLEEP_X = 8.0
 DETECTOR_X = 28.59
 
 # routing channel between the input pair and the mirror
@@ -25,6 +27,11 @@ STRAP = 0.6
 INPUT_VDDA_X = 1.5
 INPUT_VSS_X = 3.3
 DETECTOR_VDDA_X = 31.0
+SLEEP_VDDA_X = 16.2
+
+# gate line from the mirror to the sleep devices and the switch's holder, under the mirror
+GATE_LINE_Y = 9.4
+IBIAS_X = 7.6
 
 
 def place(top, cell, pins, x, y):
@@ -43,6 +50,7 @@ def draw(layout):
     mirror = place(top, *lpw_mirror.draw(layout), 0, MIRROR_Y)
     front = place(top, *lpw_input.draw(layout), 0, 0)
     detector = place(top, *lpw_detector.draw(layout), DETECTOR_X, 0)
+    sleep = place(top, *lpw_sleep.draw(layout), SLEEP_X, 0)
 
     # vc: input pair, mirror and detector on one Metal3 run through the channel
     input_vc, mirror_vc, detector_vc = front["vc"].center(), mirror["vc"].center(), detector["vc"].center()
@@ -51,6 +59,20 @@ def draw(layout):
     parts.wire(top, METAL3, [(mirror_vc.x, VC_Y), (mirror_vc.x, mirror_vc.y)], WIRE)
     for point in (input_vc, mirror_vc, detector_vc):
         parts.via(top, METAL2, METAL3, point.x, point.y)
+    sleep_vc = sleep["vc"].center()
+    parts.via(top, METAL2, METAL3, sleep_vc.x, VC_Y)
+
+    # gate line: mirror, sleep devices and holder on one Metal2 run below the mirror
+    mirror_gate, sleep_gate, input_gate = mirror["gate"].center(), sleep["gate"].center(), front["gate"].center()
+    parts.wire(top, METAL2, [(input_gate.x, input_gate.y), (input_gate.x, GATE_LINE_Y),
+                             (sleep_gate.x, GATE_LINE_Y), (sleep_gate.x, sleep_gate.y)], WIRE)
+    parts.wire(top, METAL2, [(mirror_gate.x, GATE_LINE_Y), (mirror_gate.x, mirror_gate.y)], WIRE)
+
+    # ibias from the sleep devices down to the bottom edge
+    sleep_ibias = sleep["ibias"].center()
+    parts.wire(top, METAL3, [(IBIAS_X, sleep_ibias.y), (sleep_ibias.x, sleep_ibias.y)], WIRE)
+    parts.via(top, METAL2, METAL3, IBIAS_X, sleep_ibias.y)
+    parts.rect(top, METAL2, IBIAS_X - WIRE / 2, 0, IBIAS_X + WIRE / 2, sleep_ibias.y)
 
     # starving leg straight down to the detector
     mirror_starve, detector_starve = mirror["starve"], detector["starve"]
@@ -82,6 +104,10 @@ def draw(layout):
         strap(top, METAL3, x, rail.center().y, mirror_vdda, STRAP)
         parts.via(top, METAL2, METAL3, x, rail.center().y)
         parts.via(top, METAL2, METAL3, x, mirror_vdda)
+    sleep_rail = sleep["vdda"].center().y
+    strap(top, METAL3, SLEEP_VDDA_X, sleep_rail, mirror_vdda, STRAP)
+    parts.via(top, METAL1, METAL3, SLEEP_VDDA_X, sleep_rail)
+    parts.via(top, METAL2, METAL3, SLEEP_VDDA_X, mirror_vdda)
 
     # ports
     ports = {
@@ -89,7 +115,9 @@ def draw(layout):
         "vss": (METAL2, front["vss"]),
         "pd": (METAL2, front["pd"]),
         "pd_gate": (METAL2, front["pd_gate"]),
-        "ibias": (METAL2, mirror["ibias"]),
+        "ibias": (METAL2, db.DBox(IBIAS_X - WIRE / 2, 0, IBIAS_X + WIRE / 2, 0.5)),
+        "sleep": (METAL2, sleep["sleep"]),
+        "sleep_b": (METAL2, sleep["sleep_b"]),
         "rst": (METAL2, front["rst"]),
         "boost": (METAL2, db.DBox(mirror["boost"].left, 0, mirror["boost"].right, 0.5)),
         "boost_b": (METAL2, db.DBox(mirror["boost_b"].left, 0, mirror["boost_b"].right, 0.5)),

@@ -1,5 +1,5 @@
 * lpw_switch: reset switch between vc and pd, with a held middle node
-.subckt lpw_switch pd vc rst rst_b gate vdda vss
+.subckt lpw_switch pd vc rst gate vdda vss
 * minimum L, because the threshold peaks there in this kit and keeps the off leakage low
 * pd side at 0.2 um, the narrow-width minimum of its off current: 1.5 pA at pd's trip level at ff;
 * the pair is still near 140 kOhm at ss with pd at its reset level

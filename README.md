@@ -15,22 +15,22 @@ absolute gain of the mirror cancel.
   ibias --> lpw_mirror --- detector bias ---> lpw_detector --trip--> lpw_control --> code[15:0], valid,
                |  I_INT, or I_RST while boost        ^                   |           timeout, pw
                v                                     |                   |
-  pd --+--- lpw_switch (rst) ---+--------- vc -------+        lpw_driver <-- rst_sw, boost_sw
+  pd --+--- lpw_switch (rst) ---+--------- vc -------+        lpw_driver <-- rst_sw, boost_sw, sleep
        |                        |                               |
-       +-- gate  lpw_sense  drain                               +--> rst, boost (both polarities)
+       +-- gate  lpw_sense  drain                               +--> rst, boost, sleep (both polarities)
                  source = vss
 ```
 
 | block | file | function |
 |---|---|---|
 | lpw_sense | spice/lpw_sense.sp | NMOS common source (3.5/0.13 um), gate on pd, drain on vc |
-| lpw_switch | spice/lpw_switch.sp | two NMOS in series, middle node pulled to vdda while off |
-| lpw_mirror | spice/lpw_mirror.sp | PMOS mirror of 4/4 um units: I_INT always on, 32 boost units behind one drain switch, the detector's starving leg |
-| lpw_detector | spice/lpw_detector.sp | inverter starved by one mirror unit and a fast inverter, vc to trip |
-| lpw_driver | spice/lpw_driver.sp | buffers for rst and boost |
+| lpw_switch | spice/lpw_switch.sp | two NMOS in series; while they are off a PMOS follower holds their middle node a few hundred mV above pd |
+| lpw_mirror | spice/lpw_mirror.sp | PMOS mirror of 4/4 um units: I_INT always on, 32 boost units behind one drain switch, the detector's starving leg, and the devices that cut it from ibias in sleep |
+| lpw_detector | spice/lpw_detector.sp | starved first stage and a starved second stage with regeneration, vc to trip, held while rst is high |
+| lpw_driver | spice/lpw_driver.sp | buffers for rst, boost and sleep, both polarities; sleep forces the reset |
 | lpw_core | spice/lpw_core.sp, layout/lpw_core.py | sense, switch, mirror and detector, with pd_gate and pd as two pins; drawn |
 | lipwmfront | spice/lipwmfront.sp | the analog channel: lpw_core and lpw_driver |
-| lpw_control | rtl/lpw_control.sv | sequencer, trip synchroniser, 16-bit counter, under-range (timeout) and over-range flags |
+| lpw_control | rtl/lpw_control.sv | sequencer with sleep, wake and the boost window, trip synchroniser, 16-bit counter, under-range (timeout) and over-range flags |
 | lpw_model | model/lpw_model.sv | real-number model of lipwmfront, fitted at each corner from block runs of lpw_core |
 
 ## Results
