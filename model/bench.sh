@@ -67,8 +67,8 @@ block_runs() {
 }
 
 # channel runs: lipwmfront with lpw_control in d_cosim, each at one light for the whole run.
-# tstop leaves room for two conversions of 200 counts at 10 nA and of 1,280 counts at 1 nA,
-# and the deck stops after the second result.
+# tstop leaves room for the wake of 20 us and two conversions of 200 counts at 10 nA and of
+# 1,280 counts at 1 nA, and the deck stops after the second result.
 channel_deck() {
     local name="$1" light="$2" stop="$3"
     write_deck "$name" ".include $ROOT/spice/lpw_driver.sp" ".include $ROOT/spice/lipwmfront.sp" \
@@ -76,8 +76,8 @@ channel_deck() {
     # ngspice lowercases the path in sim_args, so the build is linked into the run folder
     ln -sf "$cosim" "$work/$name/lpw_control.vvp"
 }
-channel_deck channel_10n 10n 85u
-channel_deck channel_1n 1n 355u
+channel_deck channel_10n 10n 105u
+channel_deck channel_1n 1n 375u
 
 # two processes at a time: the long channel run beside everything else
 simulate channel_1n > "$work/slow.out" 2>&1 &

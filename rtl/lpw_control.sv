@@ -1,14 +1,16 @@
 `timescale 1ns/1ps
 
-// Conversion controller of lipwmfront. It holds the photodiode in reset for
-// RESET_CYCLES clocks, opens the switch (rst_sw), turns the boost legs off
-// (boost_sw) one clock later and counts clocks until the synchronised trip rises.
-// The count is then loaded into code with a one-cycle valid, or code saturates at
-// 65,535 with timeout set, and the next reset follows while start is high.
-// Light bright enough to trip the detector before the capture is armed ends the
-// conversion on two high samples in a row, with overrange set.
+// Conversion controller of lipwmfront. The channel sleeps until start rises, then
+// waits WAKE_CYCLES for its mirror, holds the photodiode in reset for RESET_CYCLES
+// with the boost legs on for the last BOOST_CYCLES, opens the switch (rst_sw) and
+// turns the legs off (boost_sw) one clock later. It counts clocks until the
+// synchronised trip rises and loads the count into code with a one-cycle valid, or
+// saturates at 65,535 with timeout set, or ends on two early high samples with
+// overrange set. The next reset follows while start is high, otherwise the channel sleeps.
 module lpw_control #(
-    parameter int RESET_CYCLES = 128
+    parameter int RESET_CYCLES = 128,
+    parameter int BOOST_CYCLES = 40,
+    parameter int WAKE_CYCLES = 160
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -16,6 +18,7 @@ module lpw_control #(
     input  logic        trip,
     output logic        rst_sw,
     output logic        boost_sw,
+    output logic        sleep,
     output logic [15:0] code,
     output logic        valid,
     output logic        timeout,
@@ -23,13 +26,20 @@ module lpw_control #(
     output logic        pw
 );
 
-    localparam int RESET_WIDTH = $clog2(RESET_CYCLES + 1);
-    localparam logic [RESET_WIDTH-1:0] RESET_LAST = RESET_WIDTH'(RESET_CYCLES - 1);
+    // The wake and the reset are timed by the conversion counter, which is idle then.
+    localparam logic [15:0] WAKE_LAST = 16'(WAKE_CYCLES - 1);
+    localparam logic [15:0] RESET_LAST = 16'(RESET_CYCLES - 1);
+    localparam logic [15:0] BOOST_BEFORE = 16'(RESET_CYCLES - BOOST_CYCLES - 1);
 
     // Samples before edge 9 (count below 8) fall in the vc glitch after edge 0
     // or still carry trip values from the reset, so they are never used.
     localparam logic [15:0] BLANK_COUNT = 16'd8;
     localparam logic [15:0] COUNT_MAX = 16'hFFFF;
+
+    localparam logic [1:0] ASLEEP = 2'd0;
+    localparam logic [1:0] WAKING = 2'd1;
+    localparam logic [1:0] RESETTING = 2'd2;
+    localparam logic [1:0] CONVERTING = 2'd3;
 
     // Reset release synchroniser
     logic [1:0] reset_sync;
@@ -57,14 +67,13 @@ module lpw_control #(
     end
 
     // Sequencer state
-    logic                   converting;
-    logic [RESET_WIDTH-1:0] reset_count;
-    logic [15:0]            count;
-    logic                   low_seen;
-    logic                   high_seen;
-    logic                   armed;
+    logic [1:0]  state;
+    logic [15:0] count;
+    logic        low_seen;
+    logic        high_seen;
+    logic        armed;
 
-    logic reset_done;
+    logic converting;
     logic begin_conversion;
     logic sample_used;
     logic capture;
@@ -73,8 +82,8 @@ module lpw_control #(
     logic finish;
 
     // start must come from the clk domain, because it steers several flops at once
-    assign reset_done       = (reset_count == RESET_LAST);
-    assign begin_conversion = !converting && reset_done && start;
+    assign converting       = (state == CONVERTING);
+    assign begin_conversion = (state == RESETTING) && start && (count == RESET_LAST);
     assign sample_used      = converting && (count >= BLANK_COUNT);
     assign capture          = sample_used && armed && trip_sync;
     assign bright           = sample_used && !armed && high_seen && trip_sync;
@@ -83,27 +92,50 @@ module lpw_control #(
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            converting  <= 1'b0;
-            reset_count <= '0;
-            count       <= '0;
-            low_seen    <= 1'b0;
-            high_seen   <= 1'b0;
-            armed       <= 1'b0;
+            state     <= ASLEEP;
+            count     <= '0;
+            low_seen  <= 1'b0;
+            high_seen <= 1'b0;
+            armed     <= 1'b0;
         end else begin
-            if (begin_conversion) begin
-                converting <= 1'b1;
-                count      <= '0;
-                low_seen   <= 1'b0;
-                high_seen  <= 1'b0;
-                armed      <= 1'b0;
-            end else if (finish) begin
-                converting  <= 1'b0;
-                reset_count <= '0;
-            end else if (converting) begin
-                count <= count + 16'd1;
-            end else if (!reset_done) begin
-                reset_count <= reset_count + 1'b1;
-            end
+            case (state)
+                ASLEEP:
+                    if (start) begin
+                        state <= WAKING;
+                        count <= '0;
+                    end
+
+                WAKING:
+                    if (!start) begin
+                        state <= ASLEEP;
+                    end else if (count == WAKE_LAST) begin
+                        state <= RESETTING;
+                        count <= '0;
+                    end else begin
+                        count <= count + 16'd1;
+                    end
+
+                RESETTING:
+                    if (!start) begin
+                        state <= ASLEEP;
+                    end else if (begin_conversion) begin
+                        state     <= CONVERTING;
+                        count     <= '0;
+                        low_seen  <= 1'b0;
+                        high_seen <= 1'b0;
+                        armed     <= 1'b0;
+                    end else begin
+                        count <= count + 16'd1;
+                    end
+
+                default:
+                    if (finish) begin
+                        state <= start ? RESETTING : ASLEEP;
+                        count <= '0;
+                    end else begin
+                        count <= count + 16'd1;
+                    end
+            endcase
 
             // Two low samples in a row arm the capture, two high ones end it as over-range
             if (sample_used && !armed) begin
@@ -114,18 +146,40 @@ module lpw_control #(
         end
     end
 
-    // Switch drives
+    // Switch and sleep drives
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
+            sleep    <= 1'b1;
             rst_sw   <= 1'b1;
-            boost_sw <= 1'b1;
+            boost_sw <= 1'b0;
         end else begin
-            if (begin_conversion) rst_sw <= 1'b0;
-            else if (finish)      rst_sw <= 1'b1;
+            case (state)
+                ASLEEP:
+                    sleep <= !start;
 
-            // boost_sw rises with rst_sw but falls one clock after it
-            if (finish)       boost_sw <= 1'b1;
-            else if (!rst_sw) boost_sw <= 1'b0;
+                WAKING:
+                    sleep <= !start;
+
+                // boost_sw rises BOOST_CYCLES before edge 0
+                RESETTING:
+                    if (!start) begin
+                        sleep    <= 1'b1;
+                        boost_sw <= 1'b0;
+                    end else if (begin_conversion) begin
+                        rst_sw <= 1'b0;
+                    end else if (count == BOOST_BEFORE) begin
+                        boost_sw <= 1'b1;
+                    end
+
+                // boost_sw falls at edge 1, one clock after rst_sw
+                default: begin
+                    boost_sw <= 1'b0;
+                    if (finish) begin
+                        rst_sw <= 1'b1;
+                        sleep  <= !start;
+                    end
+                end
+            endcase
         end
     end
 

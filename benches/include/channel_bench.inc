@@ -28,7 +28,6 @@ rstart start_src start 1k
 xdut vdda vss pd ibias rst_sw boost_sw sleep trip lipwmfront
 rrst rst_sw_logic rst_sw 1k
 rboost boost_sw_logic boost_sw 1k
-vsleep_logic sleep_logic 0 0
 rsleep sleep_logic sleep 1k
 
 * controller in Icarus

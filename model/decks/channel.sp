@@ -1,4 +1,4 @@
-* lipwmfront with lpw_control in d_cosim at a constant light, two conversions
+* lipwmfront with lpw_control in d_cosim at a constant light: the wake, then two conversions
 * the top deck sets light_level and tstop and links lpw_control.vvp into the run folder
 
 .include $ROOT/build/cosim/lpw_control.inc

@@ -5,6 +5,8 @@ module tb_logic;
 
     localparam realtime PERIOD = 125.0;
     localparam int RESET_CYCLES = 128;
+    localparam int BOOST_CYCLES = 40;
+    localparam int WAKE_CYCLES = 160;
     localparam int COUNT_MAX = 65535;
     localparam realtime TIME_TOLERANCE = 0.01;
     localparam real COUNT_TOLERANCE = 1.0e-4;
@@ -41,15 +43,18 @@ module tb_logic;
 
     logic        rst_sw;
     logic        boost_sw;
+    logic        sleep;
     logic [15:0] code;
     logic        valid;
     logic        timeout;
     logic        overrange;
     logic        pw;
 
-    lpw_control #(.RESET_CYCLES(RESET_CYCLES)) control (
+    lpw_control #(
+        .RESET_CYCLES(RESET_CYCLES), .BOOST_CYCLES(BOOST_CYCLES), .WAKE_CYCLES(WAKE_CYCLES)
+    ) control (
         .clk(clk), .rst_n(rst_n), .start(start), .trip(trip),
-        .rst_sw(rst_sw), .boost_sw(boost_sw), .code(code),
+        .rst_sw(rst_sw), .boost_sw(boost_sw), .sleep(sleep), .code(code),
         .valid(valid), .timeout(timeout), .overrange(overrange), .pw(pw)
     );
 
@@ -59,54 +64,93 @@ module tb_logic;
     // Icarus reports $isunknown as true for any operand wider than 32 bits,
     // so the XOR reduction is compared with x instead.
     bit  watch_unknown = 1'b0;
-    wire [21:0] outputs = {rst_sw, boost_sw, code, valid, timeout, overrange, pw};
+    wire [22:0] outputs = {rst_sw, boost_sw, sleep, code, valid, timeout, overrange, pw};
 
     always @(outputs or negedge clk) begin
         if (watch_unknown && (^outputs) === 1'bx) begin
             unknown_outputs++;
             if (unknown_outputs <= 10)
-                $display("UNKNOWN at %0t: rst_sw boost_sw code valid timeout overrange pw %b %b %b %b %b %b %b",
-                         $realtime, rst_sw, boost_sw, code, valid, timeout, overrange, pw);
+                $display("UNKNOWN at %0t: rst_sw boost_sw sleep code valid timeout overrange pw %b %b %b %b %b %b %b %b",
+                         $realtime, rst_sw, boost_sw, sleep, code, valid, timeout, overrange, pw);
         end
     end
 
-    // Switch order: rst_sw opens exactly one clock before boost_sw, and both close together
+    // Switch order: rst_sw rises first, boost_sw rises for the last BOOST_CYCLES of the
+    // reset, rst_sw opens at edge 0 and boost_sw falls one clock later at edge 1. Going to
+    // sleep may end the boost window early, and nothing else may.
     realtime rst_sw_fall = -1.0;
     realtime rst_sw_rise = -1.0;
     realtime boost_sw_fall = -1.0;
     realtime boost_sw_rise = -1.0;
+    realtime sleep_fall = -1.0;
+    realtime sleep_rise = -1.0;
     int      rst_sw_falls = 0;
     int      boost_sw_falls = 0;
+    int      sleep_boost_falls = 0;
+    int      sleep_rises = 0;
+
+    // The reset begins when rst_sw rises after a result, or at the end of a wake.
+    function automatic realtime reset_begin();
+        return (sleep_fall > rst_sw_rise) ? sleep_fall + WAKE_CYCLES * PERIOD : rst_sw_rise;
+    endfunction
 
     always @(negedge rst_sw) begin
         rst_sw_fall = $realtime;
         rst_sw_falls++;
+        check(boost_sw === 1'b1 && sleep === 1'b0 && near(rst_sw_fall - boost_sw_rise, BOOST_CYCLES * PERIOD),
+              $sformatf("rst_sw fell %0t after boost_sw rose, with boost_sw %b and sleep %b",
+                        rst_sw_fall - boost_sw_rise, boost_sw, sleep));
         #(PERIOD + 0.001);
         if (rst_sw === 1'b0)
             check(boost_sw === 1'b0 && near(boost_sw_fall - rst_sw_fall, PERIOD),
                   $sformatf("boost_sw did not fall one clock after rst_sw fell at %0t", rst_sw_fall));
     end
 
+    // The power-up's fall from x is not counted.
     always @(negedge boost_sw) begin
         boost_sw_fall = $realtime;
-        boost_sw_falls++;
-        check(rst_sw === 1'b0 && near(boost_sw_fall - rst_sw_fall, PERIOD),
-              $sformatf("boost_sw fell %0t after rst_sw, with rst_sw %b",
-                        boost_sw_fall - rst_sw_fall, rst_sw));
+        #0.001;
+        if (boost_sw_rise >= 0.0 && sleep === 1'b1 && near(sleep_rise, boost_sw_fall)) begin
+            sleep_boost_falls++;
+            check(rst_sw === 1'b1, "boost_sw fell into sleep with the switch open");
+        end else if (boost_sw_rise >= 0.0) begin
+            boost_sw_falls++;
+            check(rst_sw === 1'b0 && near(boost_sw_fall - rst_sw_fall, PERIOD)
+                  && near(boost_sw_fall - boost_sw_rise, (BOOST_CYCLES + 1) * PERIOD),
+                  $sformatf("boost_sw fell %0t after rst_sw and %0t after it rose, with rst_sw %b",
+                            boost_sw_fall - rst_sw_fall, boost_sw_fall - boost_sw_rise, rst_sw));
+        end
     end
 
     always @(posedge rst_sw) begin
         rst_sw_rise = $realtime;
         #0.001;
-        check(boost_sw === 1'b1 && near(boost_sw_rise, rst_sw_rise),
-              $sformatf("rst_sw rose at %0t, boost_sw at %0t", rst_sw_rise, boost_sw_rise));
+        check(boost_sw === 1'b0 && !near(boost_sw_rise, rst_sw_rise),
+              $sformatf("rst_sw rose at %0t with boost_sw %b", rst_sw_rise, boost_sw));
     end
 
     always @(posedge boost_sw) begin
         boost_sw_rise = $realtime;
         #0.001;
-        check(rst_sw === 1'b1 && near(rst_sw_rise, boost_sw_rise),
-              $sformatf("boost_sw rose at %0t, rst_sw at %0t", boost_sw_rise, rst_sw_rise));
+        check(rst_sw === 1'b1 && sleep === 1'b0
+              && near(boost_sw_rise - reset_begin(), (RESET_CYCLES - BOOST_CYCLES) * PERIOD),
+              $sformatf("boost_sw rose %0t into the reset, with rst_sw %b and sleep %b",
+                        boost_sw_rise - reset_begin(), rst_sw, sleep));
+    end
+
+    // Asleep, the switch is closed and the legs are off
+    always @(posedge sleep) begin
+        sleep_rise = $realtime;
+        sleep_rises++;
+    end
+
+    always @(negedge sleep) sleep_fall = $realtime;
+
+    always @(sleep or rst_sw or boost_sw) begin
+        #0.001;
+        if (watch_unknown && sleep === 1'b1)
+            check(rst_sw === 1'b1 && boost_sw === 1'b0,
+                  $sformatf("asleep with rst_sw %b and boost_sw %b", rst_sw, boost_sw));
     end
 
     // Event times
@@ -136,6 +180,9 @@ module tb_logic;
         if (full_reset)
             check(near(edge0 - rst_sw_rise, RESET_CYCLES * PERIOD),
                   $sformatf("%s: reset lasted %0t", name, edge0 - rst_sw_rise));
+        else
+            check(sleep_fall > rst_sw_rise && near(edge0 - sleep_fall, (WAKE_CYCLES + RESET_CYCLES) * PERIOD),
+                  $sformatf("%s: edge 0 %0t after the wake began", name, edge0 - sleep_fall));
         #0.001;
         check(pw === 1'b1 && near(pw_rise, edge0), {name, ": pw rises at edge 0"});
     endtask
@@ -151,7 +198,11 @@ module tb_logic;
         check(near(valid_time - edge0, (result + 1) * PERIOD),
               $sformatf("%s: code %0d at %0t after edge 0", name, result, valid_time - edge0));
         check(pw === 1'b0 && near(pw_fall, valid_time), {name, ": pw falls with valid"});
-        check(rst_sw === 1'b1 && boost_sw === 1'b1, {name, ": reset follows the result"});
+        if (start)
+            check(rst_sw === 1'b1 && boost_sw === 1'b0 && sleep === 1'b0, {name, ": reset follows the result"});
+        else
+            check(rst_sw === 1'b1 && boost_sw === 1'b0 && sleep === 1'b1 && near(sleep_rise, valid_time),
+                  {name, ": asleep from the result on, with start low"});
 
         @(posedge clk);
         #1;
@@ -286,21 +337,24 @@ module tb_logic;
         rst_n = 1'b0;
         #0.001;
         watch_unknown = 1'b1;
-        check(rst_sw === 1'b1 && boost_sw === 1'b1, "power-up: switches closed in reset");
+        check(sleep === 1'b1 && rst_sw === 1'b1 && boost_sw === 1'b0, "power-up: asleep in reset");
         check(code === 16'd0 && valid === 1'b0 && timeout === 1'b0 && overrange === 1'b0 && pw === 1'b0,
               "power-up: results cleared in reset");
         #(5.0 * PERIOD);
-        check(rst_sw === 1'b1 && boost_sw === 1'b1 && pw === 1'b0, "power-up: reset holds");
+        check(sleep === 1'b1 && rst_sw === 1'b1 && boost_sw === 1'b0 && pw === 1'b0, "power-up: sleep holds");
         rst_n = 1'b1;
-        release_time = $realtime;
-        set_start(1'b1);
+        #(10.0 * PERIOD);
+        check(sleep === 1'b1 && rst_sw === 1'b1 && boost_sw === 1'b0 && pw === 1'b0,
+              "power-up: asleep after rst_n while start is low");
 
-        // Back-to-back conversions over the range, the first one straight after rst_n
+        // Back-to-back conversions over the range, the first one from the wake after power-up
         model.light_a = 1e-9;
+        set_start(1'b1);
+        restart_time = $realtime;
         await_edge0(1'b0, "first after power-up");
-        check(edge0 - release_time > (RESET_CYCLES + 1) * PERIOD &&
-              edge0 - release_time <= (RESET_CYCLES + 2) * PERIOD,
-              $sformatf("power-up: edge 0 %0t after rst_n release", edge0 - release_time));
+        check(near(sleep_fall - restart_time, PERIOD / 2) &&
+              near(edge0 - restart_time, PERIOD / 2 + (WAKE_CYCLES + RESET_CYCLES) * PERIOD),
+              $sformatf("power-up: edge 0 %0t after start", edge0 - restart_time));
         await_result("first after power-up");
         check_code("first after power-up");
         foreach (lights[i])
@@ -418,7 +472,7 @@ module tb_logic;
         check_code("start dropped and raised");
         convert(1e-9, "after start dropped and raised");
 
-        // start dropped mid-conversion: the conversion ends, then the front end idles in reset
+        // start dropped mid-conversion: the conversion ends, then the front end sleeps
         model.light_a = 1e-9;
         await_edge0(1'b1, "last before idle");
         #(40000.0);
@@ -428,14 +482,36 @@ module tb_logic;
         check_code("last before idle");
         stop_time = $realtime;
         #(2.0 * RESET_CYCLES * PERIOD);
-        check(rst_sw === 1'b1 && boost_sw === 1'b1 && pw === 1'b0, "idle: front end held in reset");
-        check(rst_sw_fall < stop_time && valid_time < stop_time, "idle: no conversion while start is low");
+        check(sleep === 1'b1 && rst_sw === 1'b1 && boost_sw === 1'b0 && pw === 1'b0, "idle: asleep");
+        check(rst_sw_fall < stop_time && valid_time < stop_time && sleep_rise < stop_time,
+              "idle: no wake and no conversion while start is low");
         set_start(1'b1);
         restart_time = $realtime;
         await_edge0(1'b0, "after idle");
-        check(near(edge0 - restart_time, PERIOD / 2), "after idle: edge 0 at the first clock with start");
+        check(near(sleep_fall - restart_time, PERIOD / 2) &&
+              near(edge0 - restart_time, PERIOD / 2 + (WAKE_CYCLES + RESET_CYCLES) * PERIOD),
+              $sformatf("after idle: edge 0 %0t after start", edge0 - restart_time));
         await_result("after idle");
         check_code("after idle");
+
+        // start dropped during the wake, and during the reset before and inside the boost window
+        model.light_a = 1e-9;
+        await_edge0(1'b1, "last before naps");
+        set_start(1'b0);
+        await_result("last before naps");
+        check_code("last before naps");
+        nap(WAKE_CYCLES / 2, "start dropped in the wake");
+        nap(WAKE_CYCLES + 2, "start dropped at the start of the reset");
+        nap(WAKE_CYCLES + RESET_CYCLES - BOOST_CYCLES - 1, "start dropped just before the boost window");
+        nap(WAKE_CYCLES + RESET_CYCLES - BOOST_CYCLES + 1, "start dropped in the boost window");
+        nap(WAKE_CYCLES + RESET_CYCLES - 1, "start dropped a clock before edge 0");
+        set_start(1'b1);
+        restart_time = $realtime;
+        await_edge0(1'b0, "after naps");
+        check(near(edge0 - restart_time, PERIOD / 2 + (WAKE_CYCLES + RESET_CYCLES) * PERIOD),
+              $sformatf("after naps: edge 0 %0t after start", edge0 - restart_time));
+        await_result("after naps");
+        check_code("after naps");
 
         // rst_n asserted mid-conversion, with an over-range result still shown
         model.light_a = 2e-6;
@@ -447,11 +523,11 @@ module tb_logic;
         interrupt(3000.0 + 17.0, 5.0 * PERIOD, "rst_n mid-conversion");
         release_time = $realtime;
         #(3.0 * PERIOD);
-        check(rst_sw === 1'b1 && boost_sw === 1'b1 && pw === 1'b0, "rst_n: reset holds after release");
+        check(rst_sw === 1'b1 && boost_sw === 1'b0 && pw === 1'b0, "rst_n: reset holds after release");
         check(model.conversions == trips_before, "rst_n: the interrupted conversion never tripped");
         await_edge0(1'b0, "after rst_n");
-        check(edge0 - release_time > (RESET_CYCLES + 1) * PERIOD &&
-              edge0 - release_time <= (RESET_CYCLES + 2) * PERIOD,
+        check(edge0 - release_time > (WAKE_CYCLES + RESET_CYCLES + 2) * PERIOD &&
+              edge0 - release_time <= (WAKE_CYCLES + RESET_CYCLES + 3) * PERIOD,
               $sformatf("after rst_n: edge 0 %0t after release", edge0 - release_time));
         await_result("after rst_n");
         check_code("after rst_n");
@@ -469,10 +545,12 @@ module tb_logic;
         check_code("5.62 nA after rst_n");
         convert(5.62e-9, "5.62 nA, second after rst_n");
 
-        // Every opening of the switch was followed by the legs turning off
+        // Every opening of the switch was followed by the legs turning off, and only the
+        // naps in the boost window cut it short
         #(10.0 * PERIOD);
-        check(rst_sw_falls > 50 && boost_sw_falls == rst_sw_falls,
-              $sformatf("%0d openings of rst_sw and %0d of boost_sw", rst_sw_falls, boost_sw_falls));
+        check(rst_sw_falls > 50 && boost_sw_falls == rst_sw_falls && sleep_boost_falls == 2,
+              $sformatf("%0d openings of rst_sw, %0d of boost_sw after them and %0d into sleep",
+                        rst_sw_falls, boost_sw_falls, sleep_boost_falls));
 
         finish_run();
     end
@@ -483,11 +561,35 @@ module tb_logic;
         check(pw === 1'b1 && results == results_before, {name, ": asserted inside the conversion"});
         rst_n = 1'b0;
         #0.001;
-        check(rst_sw === 1'b1 && boost_sw === 1'b1, {name, ": switches closed at once"});
+        check(sleep === 1'b1 && rst_sw === 1'b1 && boost_sw === 1'b0, {name, ": asleep at once"});
         check(code === 16'd0 && valid === 1'b0 && timeout === 1'b0 && overrange === 1'b0 && pw === 1'b0,
               {name, ": results cleared at once"});
         #(held);
         rst_n = 1'b1;
+    endtask
+
+    // From sleep, start raised for a number of clocks and dropped again before edge 0: the
+    // channel wakes, goes back to sleep at the first clock without start and never converts.
+    task automatic nap(input int clocks, input string name);
+        int falls_before;
+        int results_before_nap;
+
+        check(sleep === 1'b1 && rst_sw === 1'b1 && boost_sw === 1'b0, {name, ": asleep before"});
+        falls_before = rst_sw_falls;
+        results_before_nap = results;
+        set_start(1'b1);
+        #(clocks * PERIOD);
+        check(sleep === 1'b0 && rst_sw === 1'b1, {name, ": awake"});
+        check(boost_sw === (clocks > WAKE_CYCLES + RESET_CYCLES - BOOST_CYCLES),
+              $sformatf("%s: boost_sw %b after %0d clocks", name, boost_sw, clocks));
+        set_start(1'b0);
+        @(posedge clk);
+        #1;
+        check(sleep === 1'b1 && rst_sw === 1'b1 && boost_sw === 1'b0 && near(sleep_rise, $realtime - 1.0),
+              {name, ": asleep at the first clock without start"});
+        #(2.0 * RESET_CYCLES * PERIOD);
+        check(sleep === 1'b1 && rst_sw_falls == falls_before && results == results_before_nap && pw === 1'b0,
+              {name, ": no conversion"});
     endtask
 
     task automatic finish_run();
