@@ -92,14 +92,19 @@ xmbp bst boost_b vc vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
 * sleep: the reference pin is cut from the gate line and clamped to vss, so a reference that
 * keeps sinking draws from vss, and the gate line goes to vdda, so every leg is off
 * transmission gate, because the gate line sits 0.5 to 1 V up, where one device alone runs out of drive
-xmpass_n ibias sleep_b gate vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmpass_p ibias sleep gate vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
+* It sees all of vdda in sleep and carries only the reference, so the NMOS is a stacked pair and
+* the PMOS long, as in lpw_driver.
+xmpass_na ibias sleep_b pass_stack vss sg13_lv_nmos w=0.3u l=0.13u ng=1
++ as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmpass_nb pass_stack sleep_b gate vss sg13_lv_nmos w=0.3u l=0.13u ng=1
++ as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmpass_p ibias sleep gate vdda sg13_lv_pmos w=0.5u l=2u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * wide enough to take 50 nA from vss with the pin within a few mV of it
 xmclamp ibias sleep vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmgate_off gate sleep_b vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
+* long, so its leakage into the gate line while awake stays far below the reference
+xmgate_off gate sleep_b vdda vdda sg13_lv_pmos w=0.3u l=0.5u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * vc to vss in sleep, so pd sits near 0 V through the closed switch and no oxide sees more than vdda
