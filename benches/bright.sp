@@ -17,8 +17,8 @@ save v(valid) v(timeout) v(overrange) v(code15) v(code14) v(code13) v(code12) v(
 + v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2)
 + v(code1) v(code0)
 
-* two conversions with their resets, about 36 us
-tran 1n 40u 0 10n
+* the wake and two conversions with their resets, about 56 us
+tran 1n 60u 0 10n
 
 * the second conversion, read a half clock after its valid
 meas tran valid_time when v(valid)=vdhalf rise=2

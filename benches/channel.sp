@@ -4,7 +4,8 @@
 .include $ROOT/build/cosim/lpw_control.inc
 
 * 10 nA for two conversions, then 1 nA from the reset of the third
-.param tswitch=62u
+* The run starts asleep, and the wake (WAKE_CYCLES of lpw_control, 20 us) comes first.
+.param tswitch=82u
 .func light(t) {t < tswitch ? 10n : 1n}
 .include benches/include/channel_bench.inc
 
@@ -20,7 +21,7 @@ save v(rst_sw) v(valid) i(vdda) v(code15) v(code14) v(code13) v(code12) v(code11
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 * steps of about 1 mV on pd at 10 nA
-tran 1n 330u 0 110n
+tran 1n 350u 0 110n
 
 * the current must change while the third conversion is still in reset
 meas tran rst_at_switch find v(rst_sw) at=tswitch
@@ -45,12 +46,15 @@ let code_10n_first = codes[0]
 let code_10n = codes[1]
 let code_1n = codes[2]
 
-* mean supply current over the third cycle, its reset included
+* mean supply current over the second and the third cycle, each with its reset
 * rise 1 is the start of the run, where the d_cosim outputs leave 0
+meas tran cycle_10n_start when v(rst_sw)=vdhalf rise=2
 meas tran cycle_start when v(rst_sw)=vdhalf rise=3
 meas tran cycle_end when v(rst_sw)=vdhalf rise=4
+meas tran ivdda_10n avg i(vdda) from=cycle_10n_start to=cycle_start
 meas tran ivdda avg i(vdda) from=cycle_start to=cycle_end
+let iavg_10n_na = -1e9*ivdda_10n
 let iavg_na = -1e9*ivdda
-print code_10n_first code_10n code_1n iavg_na
+print code_10n_first code_10n code_1n iavg_na iavg_10n_na
 .endc
 .end
