@@ -87,7 +87,6 @@ module tb_logic;
     int      rst_sw_falls = 0;
     int      boost_sw_falls = 0;
     int      sleep_boost_falls = 0;
-    int      sleep_rises = 0;
 
     // The reset begins when rst_sw rises after a result, or at the end of a wake.
     function automatic realtime reset_begin();
@@ -139,10 +138,7 @@ module tb_logic;
     end
 
     // Asleep, the switch is closed and the legs are off
-    always @(posedge sleep) begin
-        sleep_rise = $realtime;
-        sleep_rises++;
-    end
+    always @(posedge sleep) sleep_rise = $realtime;
 
     always @(negedge sleep) sleep_fall = $realtime;
 
