@@ -56,5 +56,10 @@ meas tran ivdda avg i(vdda) from=cycle_start to=cycle_end
 let iavg_10n_na = -1e9*ivdda_10n
 let iavg_na = -1e9*ivdda
 print code_10n_first code_10n code_1n iavg_na iavg_10n_na
+
+* cycle lengths, for the energy per conversion
+let cycle_10n_us = 1e6*(cycle_start - cycle_10n_start)
+let cycle_1n_us = 1e6*(cycle_end - cycle_start)
+print cycle_10n_us cycle_1n_us
 .endc
 .end

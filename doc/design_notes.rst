@@ -194,3 +194,67 @@ partly on this extrapolation. We kept the unweighted fit: a fit weighted by
 each point's resolution passes through the 316 pA and 3.16 nA points alone
 and extrapolates to a delay 146 ns longer at 10 nA, which the channel runs do
 not support.
+
+Middle node held at a fixed level
+---------------------------------
+
+A fixed level for the switch's middle node, a PMOS diode to vss fed with
+1.5 nA, sat at pd's reset level at tt and below it at ff_1p32v_70c (252 mV
+against 287 mV), where the middle node would become the pd-side device's
+source. The holder is now a PMOS source follower with its gate on pd, fed
+from the mirror's gate line by a 0.15/4 um PMOS. It keeps the middle node
+0.27 V (ff) to 0.42 V (ss) above pd, so it can never sit below pd.
+
+Lowering the middle node alone then only halved the pd-side device's leakage
+at ff (7.3 to 3.3 pA at the trip level, 0.5 um wide). What remains is its
+subthreshold current at a gate-source voltage of −V(pd), which does not
+depend on the drain. The device was narrowed to 0.2 um, where its off current
+is lowest, and transfer's pd_leak_pa at ff fell to 1.48 pA, inside the
+1.5 pA budget (schematic runs of transfer at each corner). A longer device
+leaks more in this kit (4.3 to 15 pA from L = 0.2 to 1 um at W = 0.25 um).
+A 0.3/0.5 um follower added 0.1 pA through its gate, so it is 0.15/0.13 um.
+
+Holder fault no longer caught at typical
+----------------------------------------
+
+With the holder's gate on rst_b (the planted slip), the holder is fully on in
+reset and off in integration. At tt the trip charge rises only to 146 fC,
+inside trip_charge, because a 2 nA holder cannot fight the reset the way the
+old pull-up to vdda did. At ff_1p32v_70c the middle node floats below pd and
+linearity reads 24.3 %, so the fault is now caught by linearity (schematic
+runs of transfer on a patched copy). The holder was not enlarged to make the
+fault reach trip_charge.
+
+Detector idling at its threshold
+--------------------------------
+
+With the boost window, vc sits at pd's I_INT level for most of each reset,
+and that is by design the detector's threshold. The first version of the
+detector had no hold, so its first stage idled at mid-rail and the second
+inverter conducted about 10 uA at ff_1p32v_70c and 1 uA at tt through the
+first 11 us of every reset and through the wake. The 1 nA cycle then drew
+1130 nA at ff and 263.8 nA at tt, and a 10 nA cycle 7885 nA at ff. In sleep
+the same floating node drew 70 to 80 nA at ss_1p08v_0c. The detector is now
+held while rst is high (schematic channel and sleep runs at each corner,
+before and after).
+
+d_cosim cannot start twice in one process
+-----------------------------------------
+
+After ``reset`` and a second ``tran``, d_cosim prints "This VVP simulation
+has already run and can not be reused" and its outputs stay at 0. The sleep
+bench therefore runs as one transient: dark sleep, lit sleep, then a wake and
+two conversions. Its first stop time (640 us) missed the second trip at ff,
+where 1 nA takes 137 us, and is now 720 us.
+
+Driver leakage in sleep
+-----------------------
+
+The first driver for sleep leaked 5.75 nA at ff_1p32v_70c and the mirror's
+first sleep devices 3.63 nA. Every driver device that is off in sleep is now
+two minimum-length NMOS in series or a PMOS of L = 0.5 um, since in this kit a
+long NMOS leaks more (7.7 nA/um at L = 0.5 um against 1.1 nA/um at 0.13 um,
+ff), and the mirror's pass gate is a stacked NMOS pair with a long PMOS. The
+driver then leaks 1.22 nA at ff. Gate tunnelling of the NMOS gates held high
+in sleep (about 4.4 nA/um² at 1.32 V) adds about 0.4 nA (scratch operating
+points at ff).

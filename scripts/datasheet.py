@@ -279,6 +279,17 @@ MODEL_ROWS = [("channel_code_10n_first", "channel, first code at 10 nA"),
               ("time_error_pct", "time error at 1 nA (%)")]
 
 
+POWER_FIGURES = [("sleep", "sleep_dark_na", "asleep, dark (nA)"),
+                 ("sleep", "sleep_lit_na", "asleep, 10 nA (nA)"),
+                 ("sleep", "switch_gate_max_mv", "switch's worst gate voltage asleep at 10 nA (mV)"),
+                 ("sleep", "wake_charge_pc", "charge of a wake, reset and 1 nA conversion (pC)"),
+                 ("sleep", "power_10sps_na", "mean current at ten conversions a second at 1 nA (nA)"),
+                 ("sleep", "wake_first_pct", "first conversion after a wake against the next (%)"),
+                 ("channel", "iavg_na", "mean current, continuous at 1 nA (nA)"),
+                 ("channel", "iavg_10n_na", "mean current, continuous at 10 nA (nA)")]
+ENERGY_CURRENTS = [100e-12, 316e-12, 1e-9, 3.16e-9, 10e-9]
+
+
 def config_tables(config, key):
     """The [[key]] tables of a configuration and of the files that it includes."""
     data = tomllib.loads(config.read_text())
@@ -384,6 +395,34 @@ def generated(run, schematic, curve_path, histogram_path, switch_run, config, ou
               "so the comparison at those currents tests a prediction. Model bench of the extracted run:", ""]
     lines += table(["figure"] + CORNERS, parameters)
 
+    # sleep and power
+    sleep_rows = [[title] + [number(bench_figure(run, bench, corner, name)) for corner in CORNERS]
+                  for bench, name, title in POWER_FIGURES]
+    supplies = {corner["name"]: corner["vdd"] for corner in config_corners(config)}
+    energies = {}
+    for corner in CORNERS:
+        cycles = [(light, 1e-6 * bench_figure(run, "channel", corner, length),
+                   1e-9 * bench_figure(run, "channel", corner, mean))
+                  for light, length, mean in ((1e-9, "cycle_1n_us", "iavg_na"), (10e-9, "cycle_10n_us", "iavg_10n_na"))]
+        charge = 1e-15 * bench_figure(run, "transfer", corner, "charge_1n_fc")
+        energies[corner] = conversion_energy_pj(cycles, charge, supplies[corner], ENERGY_CURRENTS)
+    energy_rows = [[number(1e9 * current, 3)] + [number(energies[corner][index], 3) for corner in CORNERS]
+                   for index, current in enumerate(ENERGY_CURRENTS)]
+    lines += ["Sleep and power", "---------------", "",
+              "Asleep, the channel draws only leakage from vdda. The sleep bench of the extracted run holds "
+              "lipwmfront asleep under lpw_control with the bench's 50 nA reference still sinking, first in "
+              "the dark and then at 10 nA, and then wakes it for two conversions at 1 nA with the reference "
+              "stopped in sleep and restarted with the wake. Ten conversions a second are one wake, reset and "
+              "conversion each, asleep for the rest of the 100 ms. The channel bench gives the mean vdda "
+              "current of a continuous cycle, reset included.", ""]
+    lines += table(["figure"] + CORNERS, sleep_rows)
+    lines += ["The analog energy of one conversion with its reset, in pJ, while conversions follow one "
+              "another. It comes from the two cycles of the channel bench (1 nA and 10 nA): while the "
+              "channel integrates it draws a steady current, so the charge of a cycle is a line in its "
+              "length, and the length grows as the trip charge (transfer, at 1 nA) over the current. A "
+              "conversion after a wake adds the wake's charge, given above at 1 nA.", ""]
+    lines += table(["I (nA)"] + CORNERS, energy_rows)
+
     # bright light
     bright = [[corner] + [number(bench_figure(run, "bright", corner, name))
                           for name in ("overrange", "timeout", "code_bright")] for corner in CORNERS]
@@ -398,6 +437,29 @@ def generated(run, schematic, curve_path, histogram_path, switch_run, config, ou
               ".. image:: lpw_control_layout.png", "",
               "lpw_control after the stock OpenROAD flow (picture by flow/picture.py).", "", END]
     return lines
+
+
+def conversion_energy_pj(cycles, charge, vdd, currents):
+    """Analog energy of one conversion with its reset at each current, in pJ.
+
+    cycles holds two (diode current in A, cycle length in s, mean vdda current in A) points of the
+    channel bench. While the channel integrates it draws a steady current, so the charge of a cycle
+    is a line in the cycle's length, and the length grows as the trip charge over the current.
+    """
+    if len(cycles) != 2:
+        raise RunError("two channel cycles are needed")
+    (light_a, length_a, mean_a), (light_b, length_b, mean_b) = cycles
+    if min(light_a, light_b, length_a, length_b, mean_a, mean_b, charge, vdd) <= 0:
+        raise RunError("cycle lengths, currents, the trip charge and vdd must be positive")
+    if length_a == length_b:
+        raise RunError("the two cycles have the same length")
+    slope = (mean_b * length_b - mean_a * length_a) / (length_b - length_a)
+    offset = mean_a * length_a - slope * length_a
+    energies = []
+    for current in currents:
+        length = length_a + charge * (1 / current - 1 / light_a)
+        energies.append(1e12 * vdd * (offset + slope * length))
+    return energies
 
 
 def conversion_shot_noise_uv(charge, capacitance):

@@ -139,3 +139,30 @@ def test_reachable_starts_at_the_dark_current():
     assert datasheet.reachable(points, 70) == points[1:]
     assert datasheet.reachable(points, 27) == points
     assert datasheet.reachable(points, 0) == points
+
+
+# a channel that draws 10 pC a reset and 150 nA while it integrates, with a 16 us reset and 120 fC to trip
+def synthetic_cycle(light):
+    length = 16e-6 + 120e-15 / light
+    return (light, length, (10e-12 + 150e-9 * length) / length)
+
+
+def test_conversion_energy_known_answer_either_order():
+    cycles = [synthetic_cycle(1e-9), synthetic_cycle(10e-9)]
+    # at 100 pA: 16 us + 1.2 ms, 10 pC + 182.4 pC, times 1.2 V
+    expected = [1.2 * 192.4, 1.2 * (10 + 150e-9 * (16e-6 + 120e-15 / 1e-9) * 1e12)]
+    for order in (cycles, cycles[::-1]):
+        energies = datasheet.conversion_energy_pj(order, 120e-15, 1.2, [100e-12, 1e-9])
+        assert energies == pytest.approx(expected, rel=1e-6)
+    # twice the supply, twice the energy
+    assert datasheet.conversion_energy_pj(cycles, 120e-15, 2.4, [100e-12])[0] == pytest.approx(2 * expected[0])
+
+
+def test_conversion_energy_rejects_bad_cycles():
+    cycle = synthetic_cycle(1e-9)
+    with pytest.raises(datasheet.RunError, match="two channel cycles"):
+        datasheet.conversion_energy_pj([cycle], 120e-15, 1.2, [1e-9])
+    with pytest.raises(datasheet.RunError, match="same length"):
+        datasheet.conversion_energy_pj([cycle, cycle], 120e-15, 1.2, [1e-9])
+    with pytest.raises(datasheet.RunError, match="positive"):
+        datasheet.conversion_energy_pj([cycle, (10e-9, -1e-6, 5e-7)], 120e-15, 1.2, [1e-9])
