@@ -40,5 +40,9 @@ xdut vdda vss pd ibias rst_sw boost_sw sleep trip lipwmfront
 * synchroniser input of the controller
 ctrip trip 0 5f
 
+* trip of the measured conversion alone, so that a run can stop once it has risen
+bmeasured measured 0 v={time > tedge0 + 2u ? v(trip) : 0}
+
 .csparam vhalf={vdd/2}
 .csparam vdhalf={vddd/2}
+.csparam vstop={0.97*vdd}
