@@ -18,7 +18,7 @@ GDS = Path(__file__).resolve().parent.parent / "build" / "gds" / "lpw_core.gds"
 # block origins in um
 MIRROR_Y = 9.8
 SLEEP_X = 8.0
-DETECTOR_X = 28.59
+DETECTOR_X = 36.5
 
 # routing channel between the input pair and the mirror
 VC_Y = 7.3
@@ -26,12 +26,15 @@ WIRE = 0.3
 STRAP = 0.6
 INPUT_VDDA_X = 1.5
 INPUT_VSS_X = 3.3
-DETECTOR_VDDA_X = 31.0
+DETECTOR_VDDA_X = 47.5
 SLEEP_VDDA_X = 16.2
 
 # gate line from the mirror to the sleep devices and the switch's holder, under the mirror
 GATE_LINE_Y = 9.4
 IBIAS_X = 7.6
+
+# starving leg from the mirror to the detector, on Metal3 over the boost tracks
+STARVE_Y = 8.6
 
 
 def place(top, cell, pins, x, y):
@@ -74,10 +77,13 @@ def draw(layout):
     parts.via(top, METAL2, METAL3, IBIAS_X, sleep_ibias.y)
     parts.rect(top, METAL2, IBIAS_X - WIRE / 2, 0, IBIAS_X + WIRE / 2, sleep_ibias.y)
 
-    # starving leg straight down to the detector
-    mirror_starve, detector_starve = mirror["starve"], detector["starve"]
-    parts.rect(top, METAL2, detector_starve.left, detector_starve.bottom,
-               detector_starve.right, mirror_starve.top)
+    # starving leg over to the detector
+    mirror_starve, detector_starve = mirror["starve"].center(), detector["starve"].center()
+    parts.wire(top, METAL2, [(mirror_starve.x, mirror_starve.y), (mirror_starve.x, STARVE_Y)], WIRE)
+    parts.wire(top, METAL2, [(detector_starve.x, detector_starve.y), (detector_starve.x, STARVE_Y)], WIRE)
+    parts.wire(top, METAL3, [(mirror_starve.x, STARVE_Y), (detector_starve.x, STARVE_Y)], WIRE)
+    for x in (mirror_starve.x, detector_starve.x):
+        parts.via(top, METAL2, METAL3, x, STARVE_Y)
 
     # boost controls down to the bottom edge
     for name in ("boost", "boost_b"):
@@ -117,6 +123,7 @@ def draw(layout):
         "pd_gate": (METAL2, front["pd_gate"]),
         "ibias": (METAL2, db.DBox(IBIAS_X - WIRE / 2, 0, IBIAS_X + WIRE / 2, 0.5)),
         "sleep": (METAL2, sleep["sleep"]),
+        "rst_b": (METAL2, detector["rst_b"]),
         "sleep_b": (METAL2, sleep["sleep_b"]),
         "rst": (METAL2, front["rst"]),
         "boost": (METAL2, db.DBox(mirror["boost"].left, 0, mirror["boost"].right, 0.5)),
