@@ -17,10 +17,9 @@ vddd vddd 0 {vddd}
 vss vss 0 0
 
 * photodiode: 1 pF, dark current and the photocurrent of each phase
-cpd pdiode 0 1p
-bdark pdiode 0 i=1p*pow(2,(temper-27)/8)
-bphoto pdiode 0 i=(time < tlit ? 0 : (time < tgate ? 10n : 1n) - 1p*pow(2,(temper-27)/8))
-vpdsense pdiode pd 0
+cpd pd 0 1p
+bdark pd 0 i=1p*pow(2,(temper-27)/8)
+bphoto pd 0 i=(time < tlit ? 0 : (time < tgate ? 10n : 1n) - 1p*pow(2,(temper-27)/8))
 
 * bias reference through 1 GOhm, stopped by the controller's sleep output from tgate on
 vgating gating 0 pwl(0 0 {tgate} 0 {tgate+2n} 1)

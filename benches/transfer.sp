@@ -16,7 +16,7 @@ xleak vdda vss leak_pd leak_ibias leak_rst leak_boost leak_sleep leak_trip lipwm
 
 .control
 set num_threads=1
-save v(pd) v(rst_sw) v(trip) v(ibias) v(xdut.xcore.xswitch.mid)
+save v(pd) v(rst_sw) v(trip) v(ibias) v(xcore.xswitch.mid)
 compose currents values 100p 316p 1n 3.16n 10n
 let charges = currents*0
 let pdtrip = currents*0
@@ -44,9 +44,9 @@ foreach inow 100p 316p 1n 3.16n 10n
   meas tran trip10 when v(trip)=v10 rise=last
   meas tran trip90 when v(trip)=v90 rise=last
   * switch's middle node: at the trip, and its least height above pd over the ramp
-  let margin = v(xdut.xcore.xswitch.mid) - v(pd)
+  let margin = v(xcore.xswitch.mid) - v(pd)
   let ramp_start = t0 + 1u
-  meas tran vmid1 find v(xdut.xcore.xswitch.mid) at=t1
+  meas tran vmid1 find v(xcore.xswitch.mid) at=t1
   meas tran mid_low min margin from=$&ramp_start to=t1
   if t1 < t0
     echo "no crossing by the end of the run, so the charge printed is a lower bound"

@@ -16,10 +16,9 @@ vdda vdda 0 {vdd}
 vss vss 0 0
 
 * photodiode: 1 pF, photocurrent and dark current, the two adding up to iin
-cpd pdiode 0 1p
-bdark pdiode 0 i=1p*pow(2,(temper-27)/8)
-bphoto pdiode 0 i=iin-1p*pow(2,(temper-27)/8)
-vpdsense pdiode pd 0
+cpd pd 0 1p
+bdark pd 0 i=1p*pow(2,(temper-27)/8)
+bphoto pd 0 i=iin-1p*pow(2,(temper-27)/8)
 
 * bias reference through 1 GOhm
 ibias ibias 0 50n
@@ -35,7 +34,15 @@ rrst rst_src rst_sw 1k
 rboost boost_src boost_sw 1k
 rsleep sleep_src sleep 1k
 
-xdut vdda vss pd ibias rst_sw boost_sw sleep trip lipwmfront
+* the channel as lipwmfront wires it, with lpw_core at the top, so that its inner nets can be probed
+xcore vdda vss pd pd ibias rst rst_b boost boost_b sleep_core sleep_core_b trip lpw_core
+xdriver vdda vss rst_sw boost_sw sleep rst rst_b boost boost_b sleep_core sleep_core_b lpw_driver
+cwire_rst rst vss 5f
+cwire_rst_b rst_b vss 3f
+cwire_boost boost vss 3f
+cwire_boost_b boost_b vss 3f
+cwire_sleep sleep_core vss 5f
+cwire_sleep_b sleep_core_b vss 5f
 
 * synchroniser input of the controller
 ctrip trip 0 5f

@@ -14,10 +14,9 @@ vdda vdda 0 {vdd}
 vss vss 0 0
 
 * photodiode: 1 pF, photocurrent and dark current, the two adding up to iin
-cpd pdiode 0 1p
-bdark pdiode 0 i=1p*pow(2,(temper-27)/8)
-bphoto pdiode 0 i=iin-1p*pow(2,(temper-27)/8)
-vpdsense pdiode pd 0
+cpd pd 0 1p
+bdark pd 0 i=1p*pow(2,(temper-27)/8)
+bphoto pd 0 i=iin-1p*pow(2,(temper-27)/8)
 
 * bias reference through 1 GOhm
 ibias ibias 0 50n
