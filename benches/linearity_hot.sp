@@ -9,14 +9,12 @@ save v(rst_sw) v(trip)
 compose currents values 100p 1n 10n
 let charges = currents*0
 let k = 0
-stop when v(measured) > vstop
 foreach inow 100p 1n 10n
   alterparam iin=$inow
   reset
-  * steps of about 1 mV on pd, but at most 200 ns, because the detector regenerates within
-  * nanoseconds and a longer step hides the snap; the run stops once the measured trip is up
+  * steps of about 1 mV on pd
   let tstop = 32u + 7.5*170f/currents[k]
-  let tmax = min(1.12e-15/currents[k], 200n)
+  let tmax = 1.12e-15/currents[k]
   tran 1n $&tstop 0 $&tmax
   meas tran t0 when v(rst_sw)=vdhalf fall=2
   meas tran t1 when v(trip)=vhalf rise=last

@@ -6,10 +6,8 @@
 .control
 set num_threads=1
 save v(pd) v(rst_sw) v(trip)
-* steps of about 1 mV on pd, but at most 200 ns, because the detector regenerates within
-* nanoseconds and a longer step hides the snap; the run stops once the measured trip is up
-stop when v(measured) > vstop
-tran 1n 1.3m 0 200n
+* steps of about 1 mV on pd
+tran 1n 1.3m 0 1.12u
 meas tran t0 when v(rst_sw)=vdhalf fall=2
 meas tran t1 when v(trip)=vhalf rise=last
 if t1 < t0

@@ -47,9 +47,5 @@ cwire_sleep_b sleep_core_b vss 5f
 * synchroniser input of the controller
 ctrip trip 0 5f
 
-* trip of the measured conversion alone, so that a run can stop once it has risen
-bmeasured measured 0 v={time > tedge0 + 2u ? v(trip) : 0}
-
 .csparam vhalf={vdd/2}
 .csparam vdhalf={vddd/2}
-.csparam vstop={0.97*vdd}

@@ -55,10 +55,9 @@ set num_threads=1
 save v(pd) v(rst) v(trip)
 
 * steps of about 0.1 mV on pd, because the detector delay is the small difference of two times
-* that are both a conversion long, and at most 200 ns, so that the detector's snap is resolved;
-* margin for a trip charge of 1.5 qmax
+* that are both a conversion long; margin for a trip charge of 1.5 qmax
 let tstop = tedge0 + 1.5*qmax/iin
-let tmax = min(0.112e-15/iin, 200n)
+let tmax = 0.112e-15/iin
 tran 1n $&tstop 0 $&tmax
 
 * a failed meas keeps the old value, so each starts from -1
