@@ -1,8 +1,8 @@
-"""Layout of lpw_detector: the starved first stage, its feedback into vc and the starved second stage.
+"""Layout of lpw_detector: the starved first stage with its hold and the starved second stage.
 
 NMOS along the vss rail at the bottom, PMOS in one n-well under the vdda rail at the top, and a
-routing channel between them. Devices in series share a diffusion: xmn1|xmnr (n1), xmn2|xmn2s (n2), the PMOS chain
-xmp1|xmps|xmpi|xmpit (starve, vc, fb) and xmpr|xmp2 (vdda). The chain keeps vc's wiring short.
+routing channel between them. Devices in series share a diffusion: xmn1|xmnr (n1), xmn2|xmn2s (n2)
+and xmpr|xmp2 (vdda).
 """
 import sys
 from pathlib import Path
@@ -16,11 +16,8 @@ XMNR = {"w": "2u", "l": "0.13u", "ng": 1}
 XMN2 = {"w": "0.15u", "l": "0.13u", "ng": 1}
 XMN2S = {"w": "0.15u", "l": "4u", "ng": 1}
 XMP1 = {"w": "0.3u", "l": "0.13u", "ng": 1}
-XMPS = {"w": "0.15u", "l": "0.13u", "ng": 1}
 XMPR = {"w": "0.15u", "l": "0.13u", "ng": 1}
 XMP2 = {"w": "0.6u", "l": "0.13u", "ng": 1}
-XMPIT = {"w": "0.15u", "l": "2u", "ng": 1}
-XMPI = {"w": "0.3u", "l": "0.13u", "ng": 1}
 
 WIDTH = 12.0
 HEIGHT = 7.4
@@ -35,9 +32,6 @@ PMOS_Y = 5.2
 # device origins (left edge of the diffusion); a device's left strip is at +0.07..0.23
 FIRST_X = 1.2              # xmn1 below, xmp1 above, gates on one poly line (vc)
 FOOTER_X = FIRST_X + 0.51  # xmnr, sharing n1 with xmn1
-HOLD_X = FIRST_X + 0.51    # xmps, sharing starve with xmp1
-MPI_X = HOLD_X + 0.57      # xmpi, sharing vc with xmps
-MPIT_X = MPI_X + 0.51      # xmpit, sharing fb with xmpi
 MPR_X = 5.75               # xmpr
 MP2_X = MPR_X + 0.57       # xmp2, sharing vdda with xmpr
 MP2_Y = PMOS_Y - 0.15      # so its source contact sits on xmpr's drain contact
@@ -49,17 +43,15 @@ RST_Y = 3.65     # rst_b poly contacts and their Metal1 line
 VC_Y = 4.0       # vc poly contact, left of the first stage
 OUT1_Y = 4.45    # out1 poly contacts and the Metal2 bus
 OUT1_LOW_Y = 4.2  # out1 contact on the xmn2-xmp2 poly line
-TRIP_Y = 4.7     # xmpit's gate contact and trip's Metal1 run
+TRIP_Y = 4.7     # trip's Metal1 run
 TRIP_JOG_Y = 3.0
 TRIP_PIN_Y = 3.5
-VC_BUS_Y = 6.15  # vc's Metal2 from the chain's shared drain to the pin column
 
 VC_X = 0.55
 RST_PIN_X = 2.75
 VDDA_START = 2.6
 VSS_M2_START = 3.15
 TRIP_COLUMN_X = 7.35
-MPIT_CONTACT_X = 4.5
 VDD_TIE_X = 11.85
 
 
@@ -116,9 +108,6 @@ def draw(layout):
     parts.device(layout, cell, "nmos", XMN2, MN2_X, NMOS_Y)
     parts.device(layout, cell, "nmos", XMN2S, MN2S_X, NMOS_Y)
     parts.device(layout, cell, "pmos", XMP1, FIRST_X, PMOS_Y)
-    parts.device(layout, cell, "pmos", XMPS, HOLD_X, PMOS_Y)
-    parts.device(layout, cell, "pmos", XMPI, MPI_X, PMOS_Y)
-    parts.device(layout, cell, "pmos", XMPIT, MPIT_X, PMOS_Y)
     parts.device(layout, cell, "pmos", XMPR, MPR_X, PMOS_Y)
     parts.device(layout, cell, "pmos", XMP2, MP2_X, MP2_Y)
 
@@ -127,22 +116,17 @@ def draw(layout):
     mn2_trip, mn2_n2 = strip(MN2_X, narrow=True)
     _, mn2s_vss = strip(MN2S_X, long=4.0)
     mp1_out1, mp1_starve = strip(FIRST_X)
-    _, chain_vc = strip(HOLD_X, narrow=True)
-    _, chain_fb = strip(MPI_X)
-    _, mpit_vdda = strip(MPIT_X, narrow=True, long=2.0)
     mpr_out1, mpr_vdda = strip(MPR_X, narrow=True)
     _, mp2_trip = strip(MP2_X)
 
     # shared diffusions with no wire get enough Metal1 for the minimum area
     vstrap(cell, METAL1, mn2_n2, NMOS_Y + 0.02, NMOS_Y + 0.6)
-    vstrap(cell, METAL1, chain_fb, PMOS_Y - 0.3, PMOS_Y + 0.3)
 
     # vss: the footer and the long device's source down to the rail
     vstrap(cell, METAL1, mnr_vss, RAIL - 0.1, NMOS_Y + 0.1)
     vstrap(cell, METAL1, mn2s_vss, RAIL - 0.1, NMOS_Y + 0.1)
 
-    # vdda: xmpit's source and the shared source of xmpr|xmp2 up to the rail
-    vstrap(cell, METAL1, mpit_vdda, PMOS_Y + 0.2, rail_y + 0.1)
+    # vdda: the shared source of xmpr|xmp2 up to the rail
     vstrap(cell, METAL1, mpr_vdda, PMOS_Y + 0.2, rail_y + 0.1)
 
     # xmn2s's gate to vdda: poly contact at its drain end, Metal1 up the right side to the rail
@@ -152,19 +136,15 @@ def draw(layout):
     hstrap(cell, METAL1, NMOS_Y + 0.7, tie_x - 0.2, VDD_TIE_X + 0.1)
     vstrap(cell, METAL1, VDD_TIE_X, NMOS_Y + 0.55, rail_y + 0.1, width=0.2)
 
-    # vc: one poly line through the first-stage gates, a contact on its left, Metal2 to the top edge,
-    # and the chain's shared drain (xmps, xmpi) joined to that column just above the PMOS row
+    # vc: one poly line through the first-stage gates, a contact on its left, Metal2 to the top edge
     vc_poly = poly_x(FIRST_X)
     parts.rect(cell, GATPOLY, vc_poly - 0.065, NMOS_Y + 2.17, vc_poly + 0.065, PMOS_Y - 0.17)
     parts.rect(cell, GATPOLY, VC_X - 0.15, VC_Y - 0.065, vc_poly + 0.065, VC_Y + 0.065)
     parts.poly_contact(cell, VC_X, VC_Y)
     parts.via(cell, METAL1, METAL2, VC_X, VC_Y)
     vstrap(cell, METAL2, VC_X, VC_Y - 0.15, HEIGHT, width=WIRE)
-    vstrap(cell, METAL1, chain_vc, PMOS_Y + 0.1, VC_BUS_Y + 0.2)
-    parts.via(cell, METAL1, METAL2, chain_vc, VC_BUS_Y)
-    hstrap(cell, METAL2, VC_BUS_Y, VC_X - 0.15, chain_vc + 0.2)
 
-    # starve: the shared source of xmp1|xmps, Metal1 up past the rail's left end, Metal2 pin
+    # starve: xmp1's source, Metal1 up past the rail's left end, Metal2 pin
     vstrap(cell, METAL1, mp1_starve, PMOS_Y + 0.2, HEIGHT - 0.05)
     parts.via(cell, METAL1, METAL2, mp1_starve, HEIGHT - 0.25)
     parts.rect(cell, METAL2, mp1_starve - 0.2, HEIGHT - PIN - 0.05, mp1_starve + 0.2, HEIGHT)
@@ -174,12 +154,6 @@ def draw(layout):
     parts.via(cell, METAL1, METAL2, mn1_out1, OUT1_Y)
     out1_poly = poly_x(MP2_X)
     hstrap(cell, METAL2, OUT1_Y, mn1_out1 - 0.2, out1_poly + 0.2)
-    # xmps's and xmpi's gates: one poly bar under the chain, one contact
-    mps_gate, mpi_gate = poly_x(HOLD_X, narrow=True), poly_x(MPI_X)
-    parts.rect(cell, GATPOLY, mps_gate - 0.065, PMOS_Y - 0.25, mpi_gate + 0.065, PMOS_Y - 0.09)
-    chain_gate = (mps_gate + mpi_gate) / 2
-    gate_contact(cell, chain_gate, OUT1_Y, PMOS_Y - 0.2)
-    parts.via(cell, METAL1, METAL2, chain_gate, OUT1_Y)
     # xmpr's drain: via on the strip, Metal2 down to the bus
     parts.via(cell, METAL1, METAL2, mpr_out1, PMOS_Y + 0.15)
     vstrap(cell, METAL2, mpr_out1, OUT1_Y, PMOS_Y + 0.15, width=WIRE)
@@ -198,14 +172,12 @@ def draw(layout):
     parts.via(cell, METAL1, METAL2, RST_PIN_X, RST_Y)
     vstrap(cell, METAL2, RST_PIN_X, 0, RST_Y + 0.2, width=WIRE)
 
-    # trip: xmn2's drain, xmp2's drain and xmpit's gate in Metal1, Metal2 to the right edge
+    # trip: xmn2's drain and xmp2's drain in Metal1, Metal2 to the right edge
     vstrap(cell, METAL1, mn2_trip, NMOS_Y + 0.1, TRIP_JOG_Y + 0.1)
     hstrap(cell, METAL1, TRIP_JOG_Y, mn2_trip - 0.08, TRIP_COLUMN_X + 0.08, width=0.2)
     vstrap(cell, METAL1, TRIP_COLUMN_X, TRIP_JOG_Y - 0.1, TRIP_Y + 0.1)
     vstrap(cell, METAL1, mp2_trip, TRIP_Y - 0.1, MP2_Y + 0.1)
-    parts.rect(cell, GATPOLY, MPIT_CONTACT_X - 0.15, TRIP_Y - 0.15, MPIT_CONTACT_X + 0.15, PMOS_Y - 0.05)
-    parts.poly_contact(cell, MPIT_CONTACT_X, TRIP_Y)
-    hstrap(cell, METAL1, TRIP_Y, MPIT_CONTACT_X - 0.2, TRIP_COLUMN_X + 0.08, width=0.2)
+    hstrap(cell, METAL1, TRIP_Y, mp2_trip - 0.08, TRIP_COLUMN_X + 0.08, width=0.2)
     parts.via(cell, METAL1, METAL2, TRIP_COLUMN_X, TRIP_PIN_Y)
     hstrap(cell, METAL2, TRIP_PIN_Y, TRIP_COLUMN_X - 0.2, WIDTH)
 

@@ -1,4 +1,4 @@
-* lpw_detector: current-starved two-inverter detector, vc to trip, regenerative and released in reset
+* lpw_detector: current-starved two-inverter detector, vc to trip, held while rst is high
 .subckt lpw_detector vdda vss vc starve rst_b trip
 * first stage, starved by one mirror unit (about 50 nA from starve)
 * wide short NMOS, so it trips near 0.25 V at typical, just above vc's resting level
@@ -8,30 +8,15 @@ xmp1 out1 vc starve vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
 xmn1 out1 vc n1 vss sg13_lv_nmos w=2u l=0.13u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* held in reset (rst_b low): the footer opens the first stage and out1 is pulled to vdda,
-* so trip is low, no stage sits at mid-rail and no feedback holds a state
+* held while rst is high (rst_b low): the footer opens the first stage and out1 goes to vdda,
+* so trip is low and no stage idles at mid-rail while vc sits at its threshold before the boost
 xmnr n1 rst_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmpr out1 rst_b vdda vdda sg13_lv_pmos w=0.15u l=0.13u ng=1
 + as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* regeneration: once out1 has fallen a PMOS threshold below vdda, xmpi pushes current into vc,
-* which pulls out1 down harder; xmpit enables it only while trip is low, so it ends as trip rises,
-* and its length caps the current near 1 uA, under the sense transistor's I_RST that collapses
-* vc at edge 1, so the glitch between edges 0 and 1 cannot keep vc up
-xmpit fb trip vdda vdda sg13_lv_pmos w=0.15u l=2u ng=1
-+ as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmpi vc out1 fb vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
-+ as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-* hold: with out1 low, part of the starving current goes into vc, so vc does not settle back
-* to its crossing level after the kick; at most the starving current, and the sense
-* transistor's I_RST collapses vc through it at edge 1
-xmps vc out1 starve vdda sg13_lv_pmos w=0.15u l=0.13u ng=1
-+ as=0.051p ad=0.051p ps=0.98u pd=0.98u
-
-* second stage, starved on its NMOS side by a long device, so the pull-down stays under
-* a few microamps while trip rises
+* second stage, starved on its NMOS side by a long device, so that while out1 crawls through
+* mid-rail the stage passes a few microamps at most
 xmp2 trip out1 vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
 + as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmn2 trip out1 n2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1
