@@ -4,7 +4,7 @@
 
 * level and net current of pd where the detector's first stage sits at its threshold
 .param pd_hold=0.3
-.param i_hold=0
+.param vc_hold=0.2
 
 * supplies
 vdda vdda 0 {vdd}
@@ -28,11 +28,14 @@ cwire_sleep_b_held sleep_b_h vss 5f
 ctrip_held trip_held 0 5f
 
 * integration operating point, lipwmfront with the pd join opened
-* pd is held at the threshold level by a current equal to what its devices put in there,
-* so it stays a high-impedance node; the photodiode's shot noise belongs to the sensor
+* pd is held at the threshold level through a 1e14 H choke: a short at DC, so the operating point
+* is unique, and above 1 Hz more than forty times the impedance of pd's own capacitance, so pd stays
+* a high-impedance node for the noise; the photodiode's shot noise belongs to the sensor
+* A current hold of a few fA sat below the solver's current tolerance, and pd then settled near 0 V.
 cpd_int pd_int 0 1p
-ihold pd_int 0 {i_hold}
-.nodeset v(pd_int)={pd_hold}
+lhold pd_int pd_dc 1e14
+vpd_dc pd_dc 0 {pd_hold}
+.nodeset v(xcore_int.vc)={vc_hold} v(xcore_int.xdetector.out1)={vdd/2}
 ibias_int ibias_int 0 50n
 rbias_int ibias_int 0 1g
 vrst_int rst_int 0 0
@@ -74,12 +77,13 @@ let reset_uv = 0
 dc vhold 0 0.7 1m
 meas dc pd_level when v(xcore_held.xdetector.out1)=vmid
 meas dc pd_current find i(vhold) at=pd_level
+meas dc vc_level find v(xcore_held.vc) at=pd_level
 if pd_level < 0
   echo "the detector's first stage never reached its threshold"
   quit 1
 end
 alterparam pd_hold=$&pd_level
-alterparam i_hold=$&pd_current
+alterparam vc_hold=$&vc_level
 reset
 
 op

@@ -1,7 +1,6 @@
 * lpw_core alone: trip level, leakage and I_RST, and the noise at the integration point
 
 .param pd_hold=0.3
-.param i_hold=0
 
 * supplies
 vdda vdda 0 {vdd}
@@ -54,12 +53,12 @@ vsleep_b_free sleep_b_free 0 {vdd}
 xfree vdda vss pd_free pd_free ibias_free rst_free rst_b_free boost_free boost_b_free sleep_free sleep_b_free trip_free lpw_core
 ctrip_free trip_free 0 5f
 
-* integration point for .noise: pd is held at the trip level by a current equal to what
-* the core puts in there, so it stays a high-impedance node; the photodiode's shot noise
-* belongs to the sensor and is left out
+* integration point for .noise: pd is held at the trip level through a 1e14 H choke, a short at
+* DC, so the operating point is unique, and above 1 Hz far above pd's own impedance, so pd stays a
+* high-impedance node; the photodiode's shot noise belongs to the sensor and is left out
 cpd_int pd_int 0 1p
-ihold pd_int 0 {i_hold}
-.nodeset v(pd_int)={pd_hold}
+lhold pd_int pd_dc 1e14
+vpd_dc pd_dc 0 {pd_hold}
 ibias_int ibias_int 0 50n
 rbias_int ibias_int 0 1g
 vrst_int rst_int_src 0 0
@@ -103,14 +102,12 @@ let fine_start = m_coarse - 1.5m
 let fine_stop = m_coarse + 1.5m
 dc vhold $&fine_start $&fine_stop 5u
 meas dc m_level when v(trip_held)=vhalf
-meas dc m_current find i(vhold) at=$&m_level
 if m_level < fine_start
   echo "levels: trip never crossed half supply in the fine sweep"
   quit 1
 end
 setplot const
 let pd_level_v = dc2.m_level
-let hold_current = dc2.m_current
 setplot dc2
 print pd_level_v
 if reset_level_v < pd_level_v + 10m
@@ -125,9 +122,7 @@ meas dc leak_ramp_a avg i(vhold)
 print leak_ramp_a
 
 * at the trip level: the current that the core puts into pd, and the integration point
-* held by that current
 alterparam pd_hold = $&pd_level_v
-alterparam i_hold = $&hold_current
 reset
 op
 let leak_a = i(vhold)
