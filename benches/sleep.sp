@@ -1,6 +1,5 @@
 * sleep: lipwmfront with lpw_control asleep, then woken for two conversions at 1 nA
 .include spice/lpw_core.sp
-.include spice/lipwmfront.sp
 .include $ROOT/build/cosim/lpw_control.inc
 
 * One transient, because d_cosim cannot restart its Verilog run: asleep in the dark until tlit,
@@ -35,7 +34,7 @@ vstart start_src 0 pwl(0 0 {twake} 0 {twake+2n} {vddd})
 rstart start_src start 1k
 
 * analog channel, its control inputs through 1 kOhm
-xdut vdda vss pd ibias rst_sw boost_sw sleep trip lipwmfront
+.include benches/include/channel_top.inc
 rrst rst_sw_logic rst_sw 1k
 rboost boost_sw_logic boost_sw 1k
 rsleep sleep_logic sleep 1k
@@ -57,7 +56,7 @@ set num_threads=1
 * sim_args cannot hold a path, because ngspice lowercases it; link the build here
 setcs vvp_file = "$ROOT/build/cosim/lpw_control.vvp"
 shell ln -sf "$vvp_file" lpw_control.vvp
-save i(vdda) v(sleep) v(rst_sw) v(trip) v(pd) v(xdut.rst) v(xdut.xcore.xswitch.mid) v(xdut.xcore.vc)
+save i(vdda) v(sleep) v(rst_sw) v(trip) v(pd) v(rst) v(xcore.xswitch.mid) v(xcore.vc)
 
 * steps of about 1 mV on pd at 10 nA
 tran 1n $&tstop 0 100n
@@ -75,9 +74,9 @@ if sleep_lit_na gt sleep_dark_na
 end
 
 * gate of both switch devices against their source and drain, asleep at 10 nA
-let gate_pd = abs(v(xdut.rst) - v(pd))
-let gate_mid = abs(v(xdut.rst) - v(xdut.xcore.xswitch.mid))
-let gate_vc = abs(v(xdut.rst) - v(xdut.xcore.vc))
+let gate_pd = abs(v(rst) - v(pd))
+let gate_mid = abs(v(rst) - v(xcore.xswitch.mid))
+let gate_vc = abs(v(rst) - v(xcore.vc))
 meas tran gate_pd_max max gate_pd from=$&lit_from to=$&tgate
 meas tran gate_mid_max max gate_mid from=$&lit_from to=$&tgate
 meas tran gate_vc_max max gate_vc from=$&lit_from to=$&tgate

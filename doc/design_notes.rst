@@ -234,9 +234,66 @@ detector had no hold, so its first stage idled at mid-rail and the second
 inverter conducted about 10 uA at ff_1p32v_70c and 1 uA at tt through the
 first 11 us of every reset and through the wake. The 1 nA cycle then drew
 1130 nA at ff and 263.8 nA at tt, and a 10 nA cycle 7885 nA at ff. In sleep
-the same floating node drew 70 to 80 nA at ss_1p08v_0c. The detector is now
-held while rst is high (schematic channel and sleep runs at each corner,
-before and after).
+the same floating node drew 70 to 80 nA at ss_1p08v_0c (schematic channel and
+sleep runs). The detector is now held while rst is high: a footer opens the
+first stage and a small PMOS pulls its output to vdda, so trip is low and no
+stage idles. Its second stage is starved by a 4 um NMOS in series.
+
+Regenerative detector not landed
+--------------------------------
+
+Three regenerative detectors were tried. Each worked in short decks with fine
+time steps, but none could be judged by the project's benches.
+
+1. Current pushed into vc from vdda through a PMOS gated by out1, enabled by
+   a long PMOS gated by trip so that it stops as trip rises, with a PMOS that
+   steers starving current into vc once out1 is low. In scratch decks with
+   steps of 20 ns or less, trip rose in 1.0, 3.0 and 1.0 ns at 100 pA (tt,
+   ss_1p08v_0c, ff_1p32v_70c, schematic), and the trip between edges 0 and 1
+   cleared 369 to 509 ns after edge 0. In the transfer bench, whose steps
+   follow about 1 mV of pd (11 us at 100 pA), ngspice stepped over the snap:
+   trip_rise_ns read 2088 ns with the feedback and 2089 ns without it, and
+   runs stopped with "timestep too small" at ss and ff, depending on the
+   order of the netlist. With steps of at most 200 ns and the photodiode's
+   0 V ammeter removed (below), the extracted core gave 2 ns at tt. The noise
+   bench then lost its integration point: near its threshold the detector is
+   bistable, and the operating point settled in the tripped state (1789,
+   19,520 and 435 uV at tt, ss and ff on the schematic, and 221,000 uV at ss
+   on the extracted core with node sets taken from the held copy).
+2. A second pull-down of out1, gated by trip in series with a device gated by
+   vc, so that nothing latches once vc collapses at edge 1. In a one-run deck
+   with 200 ns steps at tt, trip rose in 17 to 57 ns at 100 pA, and in 5 ns
+   with a 0.3 um PMOS steering starving current into vc. The transfer bench
+   with the same steps read 21 ns at tt and stopped with "timestep too
+   small" at ss.
+3. A Schmitt second stage, and a pull-down of out1 gated by trip alone. Both
+   stopped with "timestep too small" in some runs of the transfer deck.
+
+The detector lands with its hold and the starved second stage, and without
+feedback. trip_edge stays unmet and is listed as pending, with the figures of
+the landed detector.
+
+Noise bench held pd below the solver's tolerance
+------------------------------------------------
+
+The integration copy in the noise bench held pd with a current source equal to
+what its devices put into pd at the threshold, a few fA. That is below
+ngspice's current tolerance (1 pA), so pd was free in the operating point, and
+with the new switch at ss_1p08v_0c it settled at 3 mV and the bench printed
+6.5e9 uV. The model's levels deck read 2.2e10 uV of noise for the same
+reason. Both now hold pd at the threshold level through a 1e14 H choke to a
+source: a short at DC, so the operating point is unique, and at 1 Hz
+6e14 Ohm against 1.4e11 Ohm for pd's own capacitance, so pd stays a
+high-impedance node for the noise. The noise bench then read 126.9, 101.4 and
+164.9 uV at tt, ss and ff on the extracted core.
+
+The photodiode's 0 V ammeter
+----------------------------
+
+Every bench carried a 0 V source between the photodiode node and pd that no
+measure read. With the regenerating detectors ngspice stalled its time step at
+that node ("trouble with node pdiode"), and the first extracted run at tt
+stopped 0.3 us after edge 0. The photodiode now sits on pd itself.
 
 d_cosim cannot start twice in one process
 -----------------------------------------

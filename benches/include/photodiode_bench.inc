@@ -34,15 +34,7 @@ rrst rst_src rst_sw 1k
 rboost boost_src boost_sw 1k
 rsleep sleep_src sleep 1k
 
-* the channel as lipwmfront wires it, with lpw_core at the top, so that its inner nets can be probed
-xcore vdda vss pd pd ibias rst rst_b boost boost_b sleep_core sleep_core_b trip lpw_core
-xdriver vdda vss rst_sw boost_sw sleep rst rst_b boost boost_b sleep_core sleep_core_b lpw_driver
-cwire_rst rst vss 5f
-cwire_rst_b rst_b vss 3f
-cwire_boost boost vss 3f
-cwire_boost_b boost_b vss 3f
-cwire_sleep sleep_core vss 5f
-cwire_sleep_b sleep_core_b vss 5f
+.include benches/include/channel_top.inc
 
 * synchroniser input of the controller
 ctrip trip 0 5f
