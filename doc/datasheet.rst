@@ -18,9 +18,9 @@ How it works
      ibias --> lpw_mirror --- detector bias ---> lpw_detector --trip--> lpw_control --> code[15:0], valid,
                   |  I_INT, or I_RST while boost        ^                   |           timeout, overrange, pw
                   v                                     |                   |
-     pd --+--- lpw_switch (rst) ---+--------- vc -------+        lpw_driver <-- rst_sw, boost_sw
+     pd --+--- lpw_switch (rst) ---+--------- vc -------+        lpw_driver <-- rst_sw, boost_sw, sleep
           |                        |                               |
-          +-- gate  lpw_sense  drain                               +--> rst, boost (both polarities)
+          +-- gate  lpw_sense  drain                               +--> rst, boost, sleep (both polarities)
                     source = vss
 
 In reset the switch ties the photodiode node pd to vc, the drain of the
@@ -38,6 +38,21 @@ The order of the two control edges matters. The switch opens first, and the
 I_RST legs turn off one clock (125 ns) later. If the current dropped first, pd
 would follow the diode-connected transistor down to its I_INT voltage and the
 swing would be lost.
+
+The I_RST legs draw about 1.7 uA, so they are on only for the last 5 us of the
+16 us reset (the boost window). The switch closes first, pd settles at its
+I_INT level, and the legs then lift it to its reset level. Turning the legs on
+kicks the mirror's gate line, which recovers with a time constant of about
+1.7 to 1.9 us, so what is left of the kick at the end of the reset is the same
+in every conversion.
+
+Between conversions the channel sleeps. The mirror carries nothing, the
+switch stays closed and vc is tied to vss, so pd sits near 0 V and the
+channel draws only leakage. lpw_control puts the channel to sleep when start
+is low at the end of a conversion, and wakes it when start rises. The wake
+lasts 20 us, long enough for the mirror's gate line to settle from vdda, and
+the reset and the conversion follow. A patch that takes ten readings a second
+then averages about 1 nA from vdda at 1 nA of light at typical.
 
 Ports
 -----
@@ -65,6 +80,11 @@ Ports
      - lipwmfront
      - input
      - from lpw_control, vddd levels
+   * - sleep
+     - lipwmfront
+     - input
+     - from lpw_control, vddd level; high cuts the channel to leakage and
+       forces the reset
    * - trip
      - lipwmfront
      - output
@@ -80,11 +100,18 @@ Ports
    * - rst_n
      - lpw_control
      - input
-     - asynchronous reset, active low, released through two flops
+     - asynchronous reset, active low, released through two flops; the
+       channel sleeps while it is low
    * - start
      - lpw_control
      - input
-     - conversions follow one another while high; from the clk domain
+     - conversions follow one another while high; low at the end of a
+       conversion puts the channel to sleep; from the clk domain
+   * - sleep
+     - lpw_control
+     - output
+     - to lipwmfront; high at power-up, while rst_n is low and between
+       conversions when start is low
    * - code[15:0]
      - lpw_control
      - output
@@ -121,9 +148,15 @@ Edges are counted from the clock edge at which rst_sw falls (edge 0).
    * - event
      - clock edge
      - time at 8 MHz
-   * - reset, rst_sw and boost_sw high
+   * - wake after start rises: sleep low, rst_sw high
+     - 160 clocks before the reset (WAKE_CYCLES)
+     - 20 us
+   * - reset, rst_sw high
      - 128 clocks before edge 0 (RESET_CYCLES)
      - 16 us
+   * - boost window, boost_sw high
+     - 40 clocks before edge 0 (BOOST_CYCLES)
+     - 5 us
    * - rst_sw falls, count starts at 0, pw rises
      - 0
      - 0
@@ -151,8 +184,14 @@ between 1 and 2 counts, where Δt runs from the fall of rst_sw to the rise of
 trip. Samples before edge 9 are ignored because vc glitches between edges 0
 and 1 and the synchroniser still holds values from the reset. After arming,
 the first high sample is the capture, so a glitch on trip at that time ends
-the conversion early. rst_n puts the front end into reset (rst_sw and
-boost_sw high) at once.
+the conversion early. rst_n puts the channel to sleep at once (sleep and
+rst_sw high, boost_sw low).
+
+clk must run from the rise of start until the result is out. A clock that
+stops during a conversion does not stop the photocurrent, so the count comes
+out short and still looks plausible. In the same way, rst_n must hold until
+vdda and the reference current have settled, because a conversion started on
+an unsettled mirror gives a plausible but wrong code.
 
 Reset switch
 ------------
@@ -169,6 +208,36 @@ conversion it averages about a quarter of its value at the trip. In the
 run named under "Results", I·Δt at ff_1p32v_70c is 136.7 fC at 100 pA
 against 135.0 fC at 316 pA, 1.3 % more, most of it from this leakage.
 
+Detector
+--------
+
+The detector is two inverters from vc to trip. The first is starved by one
+mirror unit (about 50 nA) and trips near 0.25 V at typical, just above vc's
+resting level. The second is starved on its NMOS side by a 0.15/4 um device,
+so it passes a few microamps at most while its input crosses mid-rail. While
+rst is high (in reset and asleep) a footer opens the first stage and a small
+PMOS pulls its output to vdda, so trip is low and no stage idles at mid-rail
+while vc sits at its threshold before the boost window.
+
+The detector has no regeneration. Its edge follows the slope of vc, so at
+100 pA trip takes about 3 us at typical and 17 us at ff_1p32v_70c to rise
+from 10 to 90 % (trip_edge under "Results"). That is far outside the 10 ns of
+the project's row, and the input of lpw_control's synchroniser sees a slow
+edge. The two flops resolve it, but a logic block of the system that reads
+trip directly must not.
+
+Sleep
+-----
+
+Asleep, the ibias pin is cut from the mirror's gate line and clamped to vss
+by an NMOS that is on, and the gate line is pulled to vdda. A reference that
+keeps sinking its 50 nA then draws it from vss through the clamp, and the pin
+sits a few mV below vss. The sleep figures below are taken that way, but the
+system should turn its reference off in sleep. That saves the reference's own
+current, and the wake figures were taken with the reference restarted with
+the wake. vc is tied to vss and the switch stays closed, so pd sits near 0 V
+even when lit, and no gate oxide of the switch sees more than vdda.
+
 Limits of use
 -------------
 
@@ -183,6 +252,11 @@ Limits of use
   (about 1.7 uA, given per corner in the model's table) the reset cannot hold
   pd up, and the same flag reports it. The bright bench runs one such
   conversion at 2 uA on transistors.
+- Temperature: the trip charge rises with temperature, about +0.25 %/K at
+  typical process and supply (121.1 fC at 27 °C in the signed-off run at
+  3a61434 against 133.8 fC at 70 °C in the crossings of the extracted core at
+  a0bc9e1, before this step's changes). The code of a given light therefore
+  moves with temperature, and a system that needs absolute light must trim it.
 - The photodiode is taken as 1 pF. The trip charge scales with the
   capacitance on pd, and every figure below assumes that value.
 

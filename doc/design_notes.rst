@@ -201,29 +201,43 @@ Middle node held at a fixed level
 A fixed level for the switch's middle node, a PMOS diode to vss fed with
 1.5 nA, sat at pd's reset level at tt and below it at ff_1p32v_70c (252 mV
 against 287 mV), where the middle node would become the pd-side device's
-source. The holder is now a PMOS source follower with its gate on pd, fed
+source. The holder was then made a PMOS source follower with its gate on pd, fed
 from the mirror's gate line by a 0.15/4 um PMOS. It keeps the middle node
-0.27 V (ff) to 0.42 V (ss) above pd, so it can never sit below pd.
+0.27 V (ff) to 0.42 V (ss) above pd, so it could never sit below pd. It was
+withdrawn later (below).
 
 Lowering the middle node alone then only halved the pd-side device's leakage
 at ff (7.3 to 3.3 pA at the trip level, 0.5 um wide). What remains is its
 subthreshold current at a gate-source voltage of −V(pd), which does not
-depend on the drain. The device was narrowed to 0.2 um, where its off current
-is lowest, and transfer's pd_leak_pa at ff fell to 1.48 pA, inside the
+depend on the drain. Narrowed to 0.2 um, where its off current is lowest,
+the device brought transfer's pd_leak_pa at ff to 1.48 pA, inside the
 1.5 pA budget (schematic runs of transfer at each corner). A longer device
 leaks more in this kit (4.3 to 15 pA from L = 0.2 to 1 um at W = 0.25 um).
-A 0.3/0.5 um follower added 0.1 pA through its gate, so it is 0.15/0.13 um.
+A 0.3/0.5 um follower added 0.1 pA through its gate, so it was 0.15/0.13 um.
 
-Holder fault no longer caught at typical
-----------------------------------------
+Follower holder withdrawn at bright light
+-----------------------------------------
 
-With the holder's gate on rst_b (the planted slip), the holder is fully on in
-reset and off in integration. At tt the trip charge rises only to 146 fC,
-inside trip_charge, because a 2 nA holder cannot fight the reset the way the
-old pull-up to vdda did. At ff_1p32v_70c the middle node floats below pd and
-linearity reads 24.3 %, so the fault is now caught by linearity (schematic
-runs of transfer on a patched copy). The holder was not enlarged to make the
-fault reach trip_charge.
+The follower holder above kept the middle node off vdda, but it can only
+source 1 to 4 nA. At 2 uA of light (the bright bench) pd falls about 0.5 V
+below vss once the switch opens, the pd-side device turns on, and the holder
+cannot keep the middle node up. The vc-side device then turns on too, vc
+follows pd down, and trip falls again 0.26 us after edge 1, before the
+controller counts its first sample. The conversion then runs to the 16-bit
+timeout, so bright light read as dark and the bench found no result in its
+window (CI run at 65c9a7b, bright at every corner). The old pull-up to vdda
+holds the middle node against microamps, so the bright bench reads
+over-range again (overrange 1, timeout 0 at the three corners, extracted
+core). The switch is back to the signed-off one: two 0.5/0.13 um devices and
+the pull-up. A holder that keeps the middle node near 0.5 V and still sources
+microamps at bright light (an NMOS follower from vdda, gated by rst_b) was not
+drawn in time and is on the pending list. linearity_hot_mismatch is met with
+the pull-up: 2.98 % (mean + 3 sigma of 4 samples at ff_1p32v_70c, extracted).
+
+The planted fault of the switch went back to the pull-up as well. Its gate
+on the complement of rst would need rst_b brought into the input pair across
+the core's supply straps, so the slip planted now is the pull-up's gate tied
+to its own drain. It conducts in reset and fights it, as before.
 
 Detector idling at its threshold
 --------------------------------

@@ -222,9 +222,13 @@ model's repair, which follow this step.
        140 of 461 nA at 1 nA at ff.
      - a third of the supply at ff, and an edge no flip-flop accepts
      - Regeneration from trip back into the detector, released in reset, a
-       starved second stage and the inner node held in sleep.
-     - trip_edge (transfer, every corner); supply_1n_corners; faint prints
-       the edge at 10 pA; fault ``detector_no_feedback``
+       starved second stage and the inner node held in sleep. The hold and
+       the starved stage landed. The regeneration did not, because no
+       regenerating detector tried could be judged by the benches (design
+       notes, "Regenerative detector not landed").
+     - supply_1n_corners, supply_10n and sleep_current cover the hold and the
+       starved stage; trip_edge (transfer, every corner) is unmet and on the
+       pending list, as is the fault with the feedback device left out
    * - 20
      - The reset state drew I_RST (1.77 uA) for the whole 16 us reset and
        whenever the controller idled, so a 10 nA cycle averaged 1.18 uA at
@@ -241,7 +245,10 @@ model's repair, which follow this step.
      - yield on linearity at the hot corner
      - The middle node is held at or above pd's reset level (finding 26).
      - linearity_hot_mismatch (40 samples at ff_1p32v_70c); transfer prints
-       the middle node and pd's mean current over the ramp
+       the middle node and pd's mean current over the ramp. The holder is not
+       built: a follower holder let bright light read as dark (design notes),
+       so the middle node is still pulled to vdda, and the holder is on the
+       pending list
    * - 22
      - The model's noise was the integration noise alone, 74 uV at tt
        against 127.5 uV with the reset kT/C, so its histogram showed half
@@ -279,7 +286,7 @@ model's repair, which follow this step.
      - The middle node is held at or above pd's reset level at every corner,
        never below pd, with margin over the holder's own mismatch.
      - linearity at ff_1p32v_70c; linearity_hot_mismatch; transfer's
-       mid_margin_mv
+       mid_margin_mv; the holder itself is pending (finding 21)
    * - 27
      - After the flow lpw_control draws tens of microwatts at 8 MHz, about a
        hundred times the analog channel, so power rows on vdda pass while

@@ -29,7 +29,7 @@ INPUT_VSS_X = 3.3
 DETECTOR_VDDA_X = 47.5
 SLEEP_VDDA_X = 16.2
 
-# gate line from the mirror to the sleep devices and the switch's holder, under the mirror
+# gate line from the mirror to the sleep devices, under the mirror
 GATE_LINE_Y = 9.4
 IBIAS_X = 7.6
 
@@ -65,11 +65,10 @@ def draw(layout):
     sleep_vc = sleep["vc"].center()
     parts.via(top, METAL2, METAL3, sleep_vc.x, VC_Y)
 
-    # gate line: mirror, sleep devices and holder on one Metal2 run below the mirror
-    mirror_gate, sleep_gate, input_gate = mirror["gate"].center(), sleep["gate"].center(), front["gate"].center()
-    parts.wire(top, METAL2, [(input_gate.x, input_gate.y), (input_gate.x, GATE_LINE_Y),
-                             (sleep_gate.x, GATE_LINE_Y), (sleep_gate.x, sleep_gate.y)], WIRE)
-    parts.wire(top, METAL2, [(mirror_gate.x, GATE_LINE_Y), (mirror_gate.x, mirror_gate.y)], WIRE)
+    # gate line from the mirror down to the sleep devices
+    mirror_gate, sleep_gate = mirror["gate"].center(), sleep["gate"].center()
+    parts.wire(top, METAL2, [(sleep_gate.x, sleep_gate.y), (sleep_gate.x, GATE_LINE_Y),
+                             (mirror_gate.x, GATE_LINE_Y), (mirror_gate.x, mirror_gate.y)], WIRE)
 
     # ibias from the sleep devices down to the bottom edge
     sleep_ibias = sleep["ibias"].center()

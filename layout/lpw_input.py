@@ -7,12 +7,10 @@ import parts
 from parts import GATPOLY, METAL1, METAL2, NWELL, VIA1
 
 SENSE = {"w": "3.5u", "l": "0.13u", "ng": 1}
-SWITCH_PD = {"w": "0.2u", "l": "0.13u", "ng": 1}
-SWITCH_VC = {"w": "0.5u", "l": "0.13u", "ng": 1}
-FOLLOW = {"w": "0.15u", "l": "0.13u", "ng": 1}
-HOLD = {"w": "0.15u", "l": "4u", "ng": 1}
+SWITCH = {"w": "0.5u", "l": "0.13u", "ng": 1}
+GUARD = {"w": "0.15u", "l": "0.13u", "ng": 1}
 
-WIDTH = 7.2
+WIDTH = 5.86
 HEIGHT = 6.2
 RING_TOP = 3.65
 RAIL = 0.8
@@ -26,20 +24,15 @@ SENSE_GATE_Y = SENSE_Y + 0.405
 SENSE_DRAIN_Y = SENSE_Y + 0.66
 GATE_PAD_X = 0.77
 
-# switch pair sharing the mid diffusion, holder row above the ring
+# switch pair sharing the mid diffusion, guard above the ring
 SWITCH_X = 0.8
 SWITCH_Y = 2.05
-MID_X = SWITCH_X + 0.72
-RST_X = SWITCH_X + 1.33
+MID_X = SWITCH_X + 0.66
+RST_X = SWITCH_X + 1.27
 RST_Y = SWITCH_Y + 0.9
-HOLDER_Y = 4.25
-HOLDER_GATE_Y = 4.95
-FOLLOW_GATE_X = SWITCH_X + 0.435
-FOLLOW_CONTACT_X = 0.75
-HOLD_GATE_X = 5.3
-HOLD_SOURCE_X = SWITCH_X + 5.16
-TAP_X = 6.6
-PD_TRUNK = 0.4
+GUARD_X = SWITCH_X + 0.81
+GUARD_Y = 4.25
+TAP_X = 0.5
 
 VC_X = 4.3
 TRUNK_X = 5.15
@@ -68,10 +61,9 @@ def draw(layout):
     parts.rect(cell, METAL2, 0, SENSE_GATE_Y - WIRE / 2, GATE_PAD_X + WIRE / 2, SENSE_GATE_Y + WIRE / 2)
 
     # switch pair: xmpd on the left, xmvc on the right
-    # xmvc is placed over xmpd's drain contact, so the two share one small mid diffusion;
-    # the narrower xmpd sits 0.1 um up, so that both contacts there coincide
-    parts.device(layout, cell, "nmos", SWITCH_PD, SWITCH_X, SWITCH_Y + 0.1)
-    parts.device(layout, cell, "nmos", SWITCH_VC, SWITCH_X + 0.57, SWITCH_Y)
+    # xmvc is placed over xmpd's drain contact, so the two share one small mid diffusion
+    parts.device(layout, cell, "nmos", SWITCH, SWITCH_X, SWITCH_Y)
+    parts.device(layout, cell, "nmos", SWITCH, SWITCH_X + 0.51, SWITCH_Y)
 
     # pd: source strip widened and taken to the left edge
     pd_y = SWITCH_Y + 0.25
@@ -80,15 +72,14 @@ def draw(layout):
     parts.rect(cell, METAL2, 0, SWITCH_Y, SWITCH_X + 0.23, SWITCH_Y + 0.5)
 
     # vc: xmvc drain down to the sense drain, up to the top edge
-    drain_x = SWITCH_X + 1.13
+    drain_x = SWITCH_X + 1.09
     parts.rect(cell, METAL1, drain_x, SENSE_DRAIN_Y - 0.08, drain_x + 0.2, SWITCH_Y + 0.1)
     parts.rect(cell, METAL1, VC_X - 0.145, SENSE_DRAIN_Y - 0.15, VC_X + 0.145, SENSE_DRAIN_Y + 0.15)
     cell.shapes(layout.layer(*VIA1)).insert(parts.square(VC_X, SENSE_DRAIN_Y, parts.VIA_SIZE))
     parts.rect(cell, METAL2, VC_X - WIRE / 2, SENSE_DRAIN_Y - 0.15, VC_X + WIRE / 2, HEIGHT)
 
     # rst: both switch gates joined above the pair
-    parts.rect(cell, GATPOLY, SWITCH_X + 0.37, SWITCH_Y + 0.4, SWITCH_X + 0.5, SWITCH_Y + 0.7)
-    parts.rect(cell, GATPOLY, SWITCH_X + 0.37, SWITCH_Y + 0.57, RST_X + 0.15, SWITCH_Y + 0.7)
+    parts.rect(cell, GATPOLY, SWITCH_X + 0.34, SWITCH_Y + 0.57, RST_X + 0.15, SWITCH_Y + 0.7)
     parts.rect(cell, GATPOLY, RST_X - 0.15, SWITCH_Y + 0.57, RST_X + 0.15, RST_Y)
     parts.poly_contact(cell, RST_X, RST_Y)
     parts.via(cell, METAL1, METAL2, RST_X, RST_Y)
@@ -98,44 +89,28 @@ def draw(layout):
     parts.via(cell, METAL1, METAL2, TRUNK_X, RST_Y)
     parts.rect(cell, METAL2, TRUNK_X - 0.2, 0, TRUNK_X + 0.2, RST_Y + 0.2)
 
-    # holder row: xmfollow, then xmhold over its source contact, sharing the mid diffusion
-    parts.device(layout, cell, "pmos", FOLLOW, SWITCH_X, HOLDER_Y)
-    parts.device(layout, cell, "pmos", HOLD, SWITCH_X + 0.57, HOLDER_Y)
-    contact_y = HOLDER_Y + 0.15
-
-    # mid: up from the shared switch strip to the shared holder strip
+    # mid: up from the shared strip to the guard's drain
     parts.rect(cell, METAL1, MID_X - 0.125, SWITCH_Y + 0.3, MID_X + 0.125, SWITCH_Y + 0.75)
     cell.shapes(layout.layer(*VIA1)).insert(parts.square(MID_X, SWITCH_Y + 0.6, parts.VIA_SIZE))
-    parts.rect(cell, METAL1, MID_X - 0.15, contact_y - 0.16, MID_X + 0.15, contact_y + 0.16)
-    cell.shapes(layout.layer(*VIA1)).insert(parts.square(MID_X, contact_y, parts.VIA_SIZE))
-    parts.rect(cell, METAL2, MID_X - TRACK / 2, SWITCH_Y + 0.45, MID_X + TRACK / 2, contact_y + 0.15)
 
-    # xmfollow drain down to the ring
-    follow_drain_x = SWITCH_X + 0.15
-    parts.rect(cell, METAL1, follow_drain_x - 0.08, RING_TOP - 0.15, follow_drain_x + 0.08, contact_y + 0.13)
+    # guard PMOS on its side, drain at the bottom, gate contact on the right
+    parts.device(layout, cell, "pmos", GUARD, GUARD_X, GUARD_Y, rotation=1)
+    guard_drain_y = GUARD_Y + 0.15
+    guard_gate_y = GUARD_Y + 0.435
+    parts.rect(cell, METAL1, MID_X - 0.15, guard_drain_y - 0.16, MID_X + 0.15, guard_drain_y + 0.16)
+    cell.shapes(layout.layer(*VIA1)).insert(parts.square(MID_X, guard_drain_y, parts.VIA_SIZE))
+    parts.rect(cell, METAL2, MID_X - TRACK / 2, SWITCH_Y + 0.45, MID_X + TRACK / 2, guard_drain_y + 0.15)
+    parts.rect(cell, GATPOLY, GUARD_X, guard_gate_y - 0.065, RST_X, guard_gate_y + 0.065)
+    parts.poly_contact(cell, RST_X, guard_gate_y)
+    parts.via(cell, METAL1, METAL2, RST_X, guard_gate_y)
+    parts.rect(cell, METAL2, RST_X - TRACK / 2, RST_Y, RST_X + TRACK / 2, guard_gate_y)
 
-    # pd up the left edge to xmfollow's gate, whose contact stands left of the mid via
-    parts.rect(cell, GATPOLY, FOLLOW_GATE_X - 0.065, HOLDER_Y + 0.3, FOLLOW_GATE_X + 0.065,
-               HOLDER_GATE_Y + 0.065)
-    parts.rect(cell, GATPOLY, FOLLOW_CONTACT_X, HOLDER_GATE_Y - 0.065, FOLLOW_GATE_X + 0.065,
-               HOLDER_GATE_Y + 0.065)
-    parts.poly_contact(cell, FOLLOW_CONTACT_X, HOLDER_GATE_Y)
-    parts.via(cell, METAL1, METAL2, FOLLOW_CONTACT_X, HOLDER_GATE_Y)
-    parts.rect(cell, METAL2, 0, SWITCH_Y, PD_TRUNK, HOLDER_GATE_Y + 0.2)
-    parts.rect(cell, METAL2, 0, HOLDER_GATE_Y - 0.2, FOLLOW_CONTACT_X, HOLDER_GATE_Y + 0.2)
-
-    # gate: xmhold's gate up to the top edge
-    parts.rect(cell, GATPOLY, HOLD_GATE_X - 0.15, HOLDER_Y + 0.3, HOLD_GATE_X + 0.15, HOLDER_GATE_Y)
-    parts.poly_contact(cell, HOLD_GATE_X, HOLDER_GATE_Y)
-    parts.via(cell, METAL1, METAL2, HOLD_GATE_X, HOLDER_GATE_Y)
-    parts.rect(cell, METAL2, HOLD_GATE_X - TRACK / 2, HOLDER_GATE_Y, HOLD_GATE_X + TRACK / 2, HEIGHT)
-
-    # xmhold source and n-well tap to the vdda rail
+    # guard source and n-well tap to the vdda rail
     rail_y = HEIGHT - RAIL
-    parts.rect(cell, METAL1, HOLD_SOURCE_X - 0.08, HOLDER_Y + 0.02, HOLD_SOURCE_X + 0.08, rail_y)
-    parts.nwell_tap(cell, TAP_X, HOLDER_Y - 0.05, TAP_X + 0.3, HOLDER_Y + 0.6)
-    parts.rect(cell, METAL1, TAP_X, HOLDER_Y - 0.05, TAP_X + 0.3, rail_y)
-    parts.rect(cell, NWELL, SWITCH_X - 0.31, HOLDER_Y - 0.31, TAP_X + 0.54, HOLDER_Y + 0.91)
+    parts.rect(cell, METAL1, MID_X - 0.13, GUARD_Y + 0.64, MID_X + 0.13, rail_y)
+    parts.nwell_tap(cell, TAP_X, GUARD_Y + 0.1, TAP_X + 0.3, GUARD_Y + 0.75)
+    parts.rect(cell, METAL1, TAP_X, GUARD_Y + 0.1, TAP_X + 0.3, rail_y)
+    parts.rect(cell, NWELL, TAP_X - 0.24, GUARD_Y - 0.31, GUARD_X + 0.31, GUARD_Y + 1.18)
 
     # vdda rail
     parts.rect(cell, METAL1, 0, rail_y, WIDTH, HEIGHT)
@@ -147,7 +122,6 @@ def draw(layout):
         "pd_gate": parts.box(0, SENSE_GATE_Y - WIRE / 2, WIRE, SENSE_GATE_Y + WIRE / 2),
         "rst": parts.box(TRUNK_X - 0.2, 0, TRUNK_X + 0.2, WIRE),
         "vc": parts.box(VC_X - WIRE / 2, HEIGHT - WIRE, VC_X + WIRE / 2, HEIGHT),
-        "gate": parts.box(HOLD_GATE_X - TRACK / 2, HEIGHT - WIRE, HOLD_GATE_X + TRACK / 2, HEIGHT),
         "vss": parts.box(0, 0, VSS_END, RAIL),
         "vdda": parts.box(0, rail_y, VDDA_END, HEIGHT),
     }

@@ -7,7 +7,8 @@ a diode current of 100 pA to 10 nA into a pulse width and a 16-bit code at
 transistor and then discharged by the photocurrent. The conversion ends when
 pd has fallen by n·UT·ln(I_RST/I_INT), a swing set by the ratio of two bias
 currents (33 here), so the threshold of the sensing transistor and the
-absolute gain of the mirror cancel.
+absolute gain of the mirror cancel. Between conversions the channel sleeps
+and draws only leakage.
 
 ```
               vdda                                    clk (8 MHz), rst_n, start
@@ -24,9 +25,9 @@ absolute gain of the mirror cancel.
 | block | file | function |
 |---|---|---|
 | lpw_sense | spice/lpw_sense.sp | NMOS common source (3.5/0.13 um), gate on pd, drain on vc |
-| lpw_switch | spice/lpw_switch.sp | two NMOS in series; while they are off a PMOS follower holds their middle node a few hundred mV above pd |
+| lpw_switch | spice/lpw_switch.sp | two NMOS in series, middle node pulled to vdda while off |
 | lpw_mirror | spice/lpw_mirror.sp | PMOS mirror of 4/4 um units: I_INT always on, 32 boost units behind one drain switch, the detector's starving leg, and the devices that cut it from ibias in sleep |
-| lpw_detector | spice/lpw_detector.sp | starved first stage and a starved second stage with regeneration, vc to trip, held while rst is high |
+| lpw_detector | spice/lpw_detector.sp | starved first stage and a starved second stage, vc to trip, held while rst is high |
 | lpw_driver | spice/lpw_driver.sp | buffers for rst, boost and sleep, both polarities; sleep forces the reset |
 | lpw_core | spice/lpw_core.sp, layout/lpw_core.py | sense, switch, mirror and detector, with pd_gate and pd as two pins; drawn |
 | lipwmfront | spice/lipwmfront.sp | the analog channel: lpw_core and lpw_driver |
@@ -137,14 +138,15 @@ extraction, its reset loop and its area).
 
 ![lpw_core layout](doc/lpw_core_layout.png)
 
-lpw_core is 49.3 by 51.3 um (2,528 um2). The mirror fills the top: 35 units
+lpw_core is 49.3 by 52.7 um (2,597 um2). The mirror fills the top: 35 units
 of 4/4 um in a 5 by 7 common-centroid array with a ring of dummies, the
 I_INT unit at the centre, the 32 boost units in point-symmetric pairs around
-it, and the reference and the starving leg beside it. The input pair (the
-sensing transistor and the reset switch, inside one substrate ring) sits at
-the lower left, so pd and pd_gate reach the left edge directly. The detector
-sits at the lower right under the mirror's starving leg, and trip leaves on
-the right edge on Metal3.
+it, and the reference and the starving leg beside it. Below it, from left to
+right, sit the input pair (the sensing transistor and the reset switch inside
+one substrate ring), the mirror's
+sleep devices, and the detector. pd and pd_gate reach the left edge directly,
+the mirror's gate line runs under the mirror to the sleep devices, and trip
+leaves on the right edge on Metal3.
 
 ## Documents
 
