@@ -229,7 +229,10 @@ window (CI run at 65c9a7b, bright at every corner). The old pull-up to vdda
 holds the middle node against microamps, so the bright bench reads
 over-range again (overrange 1, timeout 0 at the three corners, extracted
 core). The switch is back to the signed-off one: two 0.5/0.13 um devices and
-the pull-up. A holder that keeps the middle node near 0.5 V and still sources
+the pull-up, now 0.5 um long, because the short pull-up leaked about 0.3 nA
+into the closed switch in sleep and put sleep_current at 10.22 nA at
+ff_1p32v_70c (CI run at 324d502); with the long one it reads 9.89 nA
+(sleep bench at ff_1p32v_70c, extracted core). A holder that keeps the middle node near 0.5 V and still sources
 microamps at bright light (an NMOS follower from vdda, gated by rst_b) was not
 drawn in time and is on the pending list. linearity_hot_mismatch is met with
 the pull-up: 2.98 % (mean + 3 sigma of 4 samples at ff_1p32v_70c, extracted).

@@ -8,7 +8,7 @@ from parts import GATPOLY, METAL1, METAL2, NWELL, VIA1
 
 SENSE = {"w": "3.5u", "l": "0.13u", "ng": 1}
 SWITCH = {"w": "0.5u", "l": "0.13u", "ng": 1}
-GUARD = {"w": "0.15u", "l": "0.13u", "ng": 1}
+GUARD = {"w": "0.15u", "l": "0.5u", "ng": 1}
 
 WIDTH = 5.86
 HEIGHT = 6.2

@@ -9,6 +9,7 @@ xmvc mid rst vc vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * middle node to vdda while the pair is off
 * then the pd-side device sees a negative gate-source voltage of V(pd)
-xmguard mid rst vdda vdda sg13_lv_pmos w=0.15u l=0.13u ng=1
+* 0.5 um long, because a short one leaked about 0.3 nA into the closed switch in sleep at ff
+xmguard mid rst vdda vdda sg13_lv_pmos w=0.15u l=0.5u ng=1
 + as=0.051p ad=0.051p ps=0.98u pd=0.98u
 .ends lpw_switch
