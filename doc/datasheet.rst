@@ -205,8 +205,8 @@ The table under "Switch leakage against length" below shows this for the
 device alone at ff_1p32v_70c, with its source at pd's trip level. The
 leakage falls steeply as pd rises above the trip level, so over a whole
 conversion it averages about a quarter of its value at the trip. In the
-run named under "Results", I·Δt at ff_1p32v_70c is 136.7 fC at 100 pA
-against 135.0 fC at 316 pA, 1.3 % more, most of it from this leakage.
+run named under "Results", I·Δt at ff_1p32v_70c is 137.0 fC at 100 pA
+against 135.4 fC at 316 pA, 1.2 % more, most of it from this leakage.
 
 Detector
 --------
@@ -220,8 +220,9 @@ PMOS pulls its output to vdda, so trip is low and no stage idles at mid-rail
 while vc sits at its threshold before the boost window.
 
 The detector has no regeneration. Its edge follows the slope of vc, so at
-100 pA trip takes about 3 us at typical and 17 us at ff_1p32v_70c to rise
-from 10 to 90 % (trip_edge under "Results"). That is far outside the 10 ns of
+100 pA trip takes 2.8 us at typical, 1.1 us at ss_1p08v_0c and 16 us at
+ff_1p32v_70c to rise from 10 to 90 % (trip_edge under "Results"), and 63 us
+at 10 pA at typical (faint bench). That is far outside the 10 ns of
 the project's row, and the input of lpw_control's synchroniser sees a slow
 edge. The two flops resolve it, but a logic block of the system that reads
 trip directly must not.
@@ -267,7 +268,7 @@ Limits of use
 Results
 -------
 
-The extracted figures come from `make signoff` at commit 3a61434, in which signoff simulated the extracted layout of lpw_core (Magic's capacitance extraction) with the schematic of lpw_driver. signoff labels these figures "schematic" in its own tables, because lpw_driver is in every bench. The schematic figures come from `make schematic-run` at commit 3a61434, the same benches on the schematic of lpw_core. The model's figures come from the model bench of the extracted run.
+The extracted figures come from `make signoff` at commit 30502cc, in which signoff simulated the extracted layout of lpw_core (Magic's capacitance extraction) with the schematic of lpw_driver. signoff labels these figures "schematic" in its own tables, because lpw_driver is in every bench. The schematic figures come from `make schematic-run` at commit 30502cc with uncommitted changes, the same benches on the schematic of lpw_core. The model's figures come from the model bench of the extracted run.
 
 .. list-table::
    :header-rows: 1
@@ -281,63 +282,63 @@ The extracted figures come from `make signoff` at commit 3a61434, in which signo
    * - trip_charge
      - fC
      - ≥ 80 and ≤ 160
-     - 120.9 / 121.1
+     - 121.3 / 121.7
      - – / –
      - – / –
    * - linearity
      - %
      - ≤ 5
-     - 2.315 / 2.742
-     - 2.334 / 2.74
-     - 2.126 / 2.533
+     - 2.776 / 3.378
+     - 2.791 / 3.398
+     - 2.381 / 2.918
    * - swing_match
      - 
      - ≤ 0.02
-     - 0.008885 / 0.007052
+     - 0.008283 / 0.0076
      - – / –
      - – / –
    * - noise
      - uV
      - ≤ 500
-     - 129.2 / 127.5
-     - 103.8 / 103.3
-     - 158.1 / 156.2
+     - 129.3 / 127.6
+     - 103.9 / 103.5
+     - 158.2 / 156.2
    * - model_codes
      - counts
      - ≤ 2
-     - 1 / 0
+     - 1 / 1
      - 0 / 0
-     - 0 / 1
+     - 1 / 1
    * - supply_current
      - nA
      - ≤ 1000
-     - 353.3 / 348.1
+     - 193.6 / 192.8
      - – / –
      - – / –
    * - model_time
      - %
      - ≤ 3
-     - 0.2179 / 0.2661
-     - 0.1837 / 0.1868
-     - 0.4628 / 0.3456
+     - 0.2257 / 0.3203
+     - 0.1934 / 0.271
+     - 0.1899 / 0.2885
    * - convert_typical
      - counts
      - ≥ 640 and ≤ 1280
-     - 969 / 970
+     - 977 / 980
      - – / –
      - – / –
    * - convert
      - counts
      - ≥ 48 and ≤ 200
-     - 101 / 101
-     - 87 / 87
-     - 112 / 112
+     - 101 / 102
+     - 88 / 88
+     - 112 / 113
    * - reset_stability
      - deg
      - ≥ 60
-     - 94.17 / 93.61
-     - 84.17 / 81.63
-     - 95.88 / 95.61
+     - 94.1 / 93.51
+     - 84 / 81.33
+     - 95.79 / 95.51
    * - logic_bench
      - 
      - ≤ 0
@@ -359,7 +360,7 @@ The extracted figures come from `make signoff` at commit 3a61434, in which signo
    * - flow_hold
      - ns
      - ≥ 0
-     - 0.1244 / 0.1244
+     - 0.1242 / 0.1242
      - – / –
      - – / –
    * - flow_routing
@@ -371,21 +372,33 @@ The extracted figures come from `make signoff` at commit 3a61434, in which signo
    * - linearity_faint
      - %
      - ≤ 5
-     - 0.9578 / 0.7374
+     - 0.9422 / 0.8468
      - – / –
      - – / –
    * - noise_low
      - uV
      - ≤ 300
-     - 129.2 / 127.5
-     - 103.8 / 103.3
-     - 158.1 / 156.2
+     - 129.3 / 127.6
+     - 103.9 / 103.5
+     - 158.2 / 156.2
    * - sense_weak_inversion
      - 
      - ≥ 0.85
      - 0.9034 / 0.9034
      - 0.8738 / 0.8738
      - 0.9201 / 0.9201
+   * - linearity_hot_mismatch
+     - %
+     - ≤ 5
+     - – / –
+     - – / –
+     - 2.679 / 3.211
+   * - trip_edge
+     - ns
+     - ≤ 10
+     - 3581 / 2776
+     - 1106 / 1104
+     - 8261 / 1.62e+04
    * - bright_overrange
      - 
      - ≥ 1
@@ -398,6 +411,36 @@ The extracted figures come from `make signoff` at commit 3a61434, in which signo
      - 0 / 0
      - 0 / 0
      - 0 / 0
+   * - supply_1n_corners
+     - nA
+     - ≤ 250
+     - 193.6 / 192.8
+     - 189.8 / 189.1
+     - 216.9 / 217.3
+   * - supply_10n
+     - nA
+     - ≤ 1000
+     - 505.9 / 501.1
+     - 486.1 / 483.8
+     - 553.2 / 555.4
+   * - sleep_current
+     - nA
+     - ≤ 10
+     - 0.8041 / 0.7984
+     - 0.09163 / 0.0912
+     - 9.932 / 9.887
+   * - power_10sps_analog
+     - nA
+     - ≤ 2
+     - 1.086 / 1.08
+     - – / –
+     - – / –
+   * - wake_first
+     - %
+     - ≥ -0.5 and ≤ 0.5
+     - -0.0004919 / -0.0007356
+     - -0.007042 / -0.003132
+     - 7.361e-05 / 0.0001468
 
 Sensing transistor
 ------------------
@@ -435,7 +478,7 @@ Operating point of lpw_sense alone, diode-connected, at the nominal I_INT (50 nA
 Switch leakage against length
 -----------------------------
 
-Off current of one 0.5 um wide sg13_lv NMOS at ff_1p32v_70c, gate and bulk at 0 V, drain at vdda and source at pd's trip level (0.154 V), from `signoff sim signoff/lipwmfront.toml switch_leakage --corner ff_1p32v_70c` at commit e0f5cbb.
+Off current of one 0.5 um wide sg13_lv NMOS at ff_1p32v_70c, gate and bulk at 0 V, drain at vdda and source at pd's trip level (0.154 V), from `signoff sim signoff/lipwmfront.toml switch_leakage --corner ff_1p32v_70c` at commit 30502cc with uncommitted changes.
 
 .. list-table::
    :header-rows: 1
@@ -466,7 +509,7 @@ I·Δt against the diode current. The lines are the model (`make transfer-curve`
 
 .. image:: datasheet_swing.png
 
-Swing of 40 mismatch samples at tt, extracted run: mean 121.1 mV, sigma 0.854 mV (0.705 % of the mean, untrimmed).
+Swing of 40 mismatch samples at tt, extracted run: mean 121.9 mV, sigma 0.926 mV (0.76 % of the mean, untrimmed).
 
 The model's codes of 1000 conversions at 1 nA at tt, with its noise at pd (`make histogram`, histogram_1n.csv), have a mean of 969.07 and a sigma of 0.65 counts, from 967 to 971.
 
@@ -477,7 +520,7 @@ Noise
 
 The noise at pd is an estimate from .noise at the integration point (ngspice has no periodic noise analysis), with the reset kT/C from .noise at the reset point added. The worst corner is ff_1p32v_70c, at 156.2 uV rms from 1 Hz to 100 kHz; the plot is its spectrum at the integration point.
 
-The photodiode's own shot noise belongs to the sensor and is not counted in that figure. Its dark current alone gives 90 uV rms at 27 °C and 580 uV at 70 °C from 1 Hz, on the 1 pF that the model's fit puts on pd at tt. Over one conversion the photocurrent's shot noise on the trip charge is sqrt(q·Q), 139 uV at pd, or 0.12 % of the code at any light level.
+The photodiode's own shot noise belongs to the sensor and is not counted in that figure. Its dark current alone gives 90 uV rms at 27 °C and 580 uV at 70 °C from 1 Hz, on the 1 pF that the model's fit puts on pd at tt. Over one conversion the photocurrent's shot noise on the trip charge is sqrt(q·Q), 139 uV at pd, or 0.11 % of the code at any light level.
 
 Model against the transistors
 -----------------------------
@@ -492,69 +535,144 @@ model/lpw_model.sv is fitted at each corner from block runs of the extracted lpw
      - ss_1p08v_0c
      - ff_1p32v_70c
    * - trip charge (fC)
-     - 120.6
-     - 103.9
-     - 135
-   * - swing (mV)
-     - 120.5
-     - 103.7
-     - 134.4
-   * - t_0 (ns)
-     - 364.4
-     - 337.5
-     - 461.2
-   * - k (ns at 1 nA)
-     - -34.44
-     - 53.6
-     - -69.05
-   * - I_leak at the trip level (pA)
-     - -0.01067
-     - -0.004232
-     - 6.582
-   * - I_leak over the ramp (pA)
-     - -0.04357
-     - -0.01464
-     - 1.568
-   * - noise at pd (uV rms)
-     - 73.87
-     - 63.13
+     - 121.7
      - 104.8
+     - 135.4
+   * - swing (mV)
+     - 121.5
+     - 104.6
+     - 135.2
+   * - t_0 (ns)
+     - 521.7
+     - 368.6
+     - 529.9
+   * - k (ns at 1 nA)
+     - -74.8
+     - 74.64
+     - -39.27
+   * - I_leak at the trip level (pA)
+     - -0.01083
+     - -0.004244
+     - 6.357
+   * - I_leak over the ramp (pA)
+     - -0.04361
+     - -0.01466
+     - 1.52
+   * - noise at pd (uV rms)
+     - 73.91
+     - 63.17
+     - 104.9
    * - I_RST (nA)
      - 1704
      - 1694
-     - 1720
+     - 1736
    * - channel, first code at 10 nA
-     - 101
-     - 87
-     - 112
+     - 102
+     - 88
+     - 113
    * - model, first code at 10 nA
-     - 101
-     - 87
-     - 113
+     - 103
+     - 88
+     - 114
    * - channel, second code at 10 nA
-     - 101
-     - 87
-     - 112
-   * - model, second code at 10 nA
-     - 101
-     - 87
+     - 102
+     - 88
      - 113
+   * - model, second code at 10 nA
+     - 103
+     - 88
+     - 114
    * - code error at 10 nA (counts)
-     - 0
+     - 1
      - 0
      - 1
    * - channel, Δt at 1 nA (us)
-     - 121.1
-     - 104.3
-     - 134.8
+     - 122.3
+     - 105.4
+     - 136.2
    * - model, Δt at 1 nA (us)
-     - 120.8
-     - 104.1
-     - 135.3
+     - 122
+     - 105.1
+     - 135.8
    * - time error at 1 nA (%)
-     - 0.2661
-     - 0.1868
-     - 0.3456
+     - 0.3203
+     - 0.271
+     - 0.2885
+
+Sleep and power
+---------------
+
+Asleep, the channel draws only leakage from vdda. The sleep bench of the extracted run holds lipwmfront asleep under lpw_control with the bench's 50 nA reference still sinking, first in the dark and then at 10 nA, and then wakes it for two conversions at 1 nA with the reference stopped in sleep and restarted with the wake. Ten conversions a second are one wake, reset and conversion each, asleep for the rest of the 100 ms. The channel bench gives the mean vdda current of a continuous cycle, reset included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_1p08v_0c
+     - ff_1p32v_70c
+   * - asleep, dark (nA)
+     - 0.7984
+     - 0.0912
+     - 9.887
+   * - asleep, 10 nA (nA)
+     - 0.7982
+     - 0.09085
+     - 9.886
+   * - switch's worst gate voltage asleep at 10 nA (mV)
+     - 1200
+     - 1080
+     - 1320
+   * - charge of a wake, reset and 1 nA conversion (pC)
+     - 28.29
+     - 24.45
+     - 35.03
+   * - mean current at ten conversions a second at 1 nA (nA)
+     - 1.08
+     - 0.3356
+     - 10.22
+   * - first conversion after a wake against the next (%)
+     - -0.0007356
+     - -0.003132
+     - 0.0001468
+   * - mean current, continuous at 1 nA (nA)
+     - 192.8
+     - 189.1
+     - 217.3
+   * - mean current, continuous at 10 nA (nA)
+     - 501.1
+     - 483.8
+     - 555.4
+
+The analog energy of one conversion with its reset, in pJ, while conversions follow one another. It comes from the two cycles of the channel bench (1 nA and 10 nA): while the channel integrates it draws a steady current, so the charge of a cycle is a line in its length, and the length grows as the trip charge (transfer, at 1 nA) over the current. A conversion after a wake adds the wake's charge, given above at 1 nA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - I (nA)
+     - tt
+     - ss_1p08v_0c
+     - ff_1p32v_70c
+   * - 0.1
+     - 179
+     - 131
+     - 259
+   * - 0.316
+     - 67.4
+     - 50.5
+     - 95.5
+   * - 1
+     - 32.1
+     - 24.8
+     - 43.7
+   * - 3.16
+     - 20.9
+     - 16.8
+     - 27.4
+   * - 10
+     - 17.4
+     - 14.2
+     - 22.2
 
 Over-range
 ----------
