@@ -644,7 +644,7 @@ Asleep, the channel draws only leakage from vdda. The sleep bench of the extract
      - 483.8
      - 555.4
 
-The analog energy of one conversion with its reset, in pJ, while conversions follow one another. It comes from the two cycles of the channel bench (1 nA and 10 nA): while the channel integrates it draws a steady current, so the charge of a cycle is a line in its length, and the length grows as the trip charge (transfer, at 1 nA) over the current. A conversion after a wake adds the wake's charge, given above at 1 nA.
+The analog energy of one conversion with its reset, in pJ, drawn from vdda while conversions follow one another; the controller's vddd is not counted. It comes from the two cycles of the channel bench (1 nA and 10 nA): while the channel integrates it draws a steady current, so the charge of a cycle is a line in its length, and the length grows as the trip charge (transfer, at 1 nA) over the current. A conversion after a wake adds the wake's charge, given above at 1 nA.
 
 .. list-table::
    :header-rows: 1

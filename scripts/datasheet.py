@@ -416,8 +416,8 @@ def generated(run, schematic, curve_path, histogram_path, switch_run, config, ou
               "conversion each, asleep for the rest of the 100 ms. The channel bench gives the mean vdda "
               "current of a continuous cycle, reset included.", ""]
     lines += table(["figure"] + CORNERS, sleep_rows)
-    lines += ["The analog energy of one conversion with its reset, in pJ, while conversions follow one "
-              "another. It comes from the two cycles of the channel bench (1 nA and 10 nA): while the "
+    lines += ["The analog energy of one conversion with its reset, in pJ, drawn from vdda while conversions "
+              "follow one another; the controller's vddd is not counted. It comes from the two cycles of the channel bench (1 nA and 10 nA): while the "
               "channel integrates it draws a steady current, so the charge of a cycle is a line in its "
               "length, and the length grows as the trip charge (transfer, at 1 nA) over the current. A "
               "conversion after a wake adds the wake's charge, given above at 1 nA.", ""]
