@@ -2,7 +2,7 @@
 .include spice/lpw_core.sp
 .include spice/lipwmfront.sp
 
-* level and net current of pd where the detector's first stage sits at its threshold
+* levels of pd and vc where the detector's first stage sits at its threshold
 .param pd_hold=0.3
 .param vc_hold=0.2
 
@@ -73,10 +73,9 @@ set num_threads=1
 let integration_uv = 0
 let reset_uv = 0
 
-* threshold level of pd, and the current its devices put in there
+* threshold level of pd, and vc's level there
 dc vhold 0 0.7 1m
 meas dc pd_level when v(xcore_held.xdetector.out1)=vmid
-meas dc pd_current find i(vhold) at=pd_level
 meas dc vc_level find v(xcore_held.vc) at=pd_level
 if pd_level < 0
   echo "the detector's first stage never reached its threshold"
