@@ -10,6 +10,7 @@
 .include benches/include/channel_bench.inc
 
 .csparam vdhalf={vddd/2}
+.csparam vhalf={vdd/2}
 .csparam tswitch={tswitch}
 
 .control
@@ -17,7 +18,7 @@ set num_threads=1
 * sim_args cannot hold a path, because ngspice lowercases it; link the build here
 setcs vvp_file = "$ROOT/build/cosim/lpw_control.vvp"
 shell ln -sf "$vvp_file" lpw_control.vvp
-save v(rst_sw) v(valid) i(vdda) v(code15) v(code14) v(code13) v(code12) v(code11) v(code10)
+save v(rst_sw) v(boost_sw) v(trip) v(valid) i(vdda) v(code15) v(code14) v(code13) v(code12) v(code11) v(code10)
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 * steps of about 1 mV on pd at 10 nA
@@ -56,6 +57,28 @@ meas tran ivdda avg i(vdda) from=cycle_start to=cycle_end
 let iavg_10n_na = -1e9*ivdda_10n
 let iavg_na = -1e9*ivdda
 print code_10n_first code_10n code_1n iavg_na iavg_10n_na
+
+* trip's clearing after edge 1 (boost_sw falls) in each conversion, where the detector may fire
+* on vc's glitch after edge 0; the controller counts samples from edge 9 on
+let clear_times = vector(3)*0
+foreach conversion 1 2 3
+  meas tran edge1 when v(boost_sw)=vdhalf fall=$conversion
+  let edge0 = edge1 - 125n
+  let edge9 = edge1 + 1u
+  meas tran trip_top max v(trip) from=$&edge0 to=$&edge9
+  meas tran trip_end find v(trip) at=$&edge9
+  if trip_end gt vhalf
+    echo "trip still high at edge 9 of conversion $conversion"
+    let clear_times[$conversion - 1] = 1u
+  else
+    if trip_top gt vhalf
+      meas tran trip_clear when v(trip)=vhalf fall=last from=$&edge0 to=$&edge9
+      let clear_times[$conversion - 1] = trip_clear - edge1
+    end
+  end
+end
+let trip_clear_ns = 1e9*vecmax(clear_times)
+print trip_clear_ns
 
 * cycle lengths, for the energy per conversion
 let cycle_10n_us = 1e6*(cycle_start - cycle_10n_start)

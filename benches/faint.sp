@@ -2,29 +2,35 @@
 .include spice/lpw_core.sp
 .include spice/lipwmfront.sp
 .include benches/include/photodiode_bench.inc
-
-.csparam v10={0.1*vdd}
-.csparam v90={0.9*vdd}
+.include benches/include/trip_guard.inc
 
 .control
 set num_threads=1
+
+* the detector's trip level as pd falls, for the step guard
+dc vhold 0.7 0 -0.1m
+meas dc guard_trip when v(trip_held)=vhalf
+if guard_trip < 0
+  echo "the held copy never tripped"
+  quit 1
+end
+alterparam held=0
+alterparam guard_level=$&guard_trip
+reset
+setplot const
 save v(rst_sw) v(trip)
 compose currents values 10p 31.6p 1n
 let charges = currents*0
-let rises = currents*0
 let k = 0
 foreach inow 10p 31.6p 1n
   alterparam iin=$inow
   reset
-  * steps of about 1 mV on pd
+  * steps of about 1 mV on pd, and short ones across the trip level under the step guard
   let tstop = 32u + 7.5*170f/currents[k]
   let tmax = 1.12e-15/currents[k]
   tran 1n $&tstop 0 $&tmax
   meas tran t0 when v(rst_sw)=vdhalf fall=2
   meas tran t1 when v(trip)=vhalf rise=last
-  meas tran trip10 when v(trip)=v10 rise=last
-  meas tran trip90 when v(trip)=v90 rise=last
-  let rises[k] = trip90 - trip10
   if t1 < t0
     echo "no crossing by the end of the run, so the charge printed is a lower bound"
     let t1 = tstop
@@ -38,7 +44,5 @@ let charge_31p6_fc = 1e15*charges[1]
 let charge_1n_fc = 1e15*charges[2]
 let error_pct = 100*vecmax(abs(charges/charges[2] - 1))
 print charge_10p_fc charge_31p6_fc charge_1n_fc error_pct
-let trip_rise_10p_ns = 1e9*rises[0]
-print trip_rise_10p_ns
 .endc
 .end

@@ -2,6 +2,7 @@
 .include spice/lpw_core.sp
 .include spice/lipwmfront.sp
 .include benches/include/photodiode_bench.inc
+.include benches/include/trip_guard.inc
 
 * channel held at a fixed pd in integration, for the leakage figure
 vleak_pd leak_pd 0 0.3
@@ -11,17 +12,26 @@ vleak_sleep leak_sleep 0 0
 ileak_bias leak_ibias 0 50n
 xleak vdda vss leak_pd leak_ibias leak_rst leak_boost leak_sleep leak_trip lipwmfront
 
-.csparam v10={0.1*vdd}
-.csparam v90={0.9*vdd}
 
 .control
 set num_threads=1
+
+* the detector's trip level as pd falls, for the step guard
+dc vhold 0.7 0 -0.1m
+meas dc guard_trip when v(trip_held)=vhalf
+if guard_trip < 0
+  echo "the held copy never tripped"
+  quit 1
+end
+alterparam held=0
+alterparam guard_level=$&guard_trip
+reset
+setplot const
 save v(pd) v(rst_sw) v(trip) v(ibias) v(xcore.xswitch.mid)
 compose currents values 100p 316p 1n 3.16n 10n
 let charges = currents*0
 let pdtrip = currents*0
 let gate = currents*0
-let rises = currents*0
 let pdreset = currents*0
 let midtrip = currents*0
 let midmargin = currents*0
@@ -29,7 +39,7 @@ let k = 0
 foreach inow 100p 316p 1n 3.16n 10n
   alterparam iin=$inow
   reset
-  * steps of about 1 mV on pd
+  * steps of about 1 mV on pd, and short ones across the trip level under the step guard
   let tstop = 32u + 7.5*170f/currents[k]
   let tmax = 1.12e-15/currents[k]
   tran 1n $&tstop 0 $&tmax
@@ -38,9 +48,6 @@ foreach inow 100p 316p 1n 3.16n 10n
   meas tran vpd1 find v(pd) at=t1
   meas tran vbias0 find v(ibias) at=t0
   meas tran vpd0 find v(pd) at=t0
-  * trip's 10-90 % rise of the measured conversion
-  meas tran trip10 when v(trip)=v10 rise=last
-  meas tran trip90 when v(trip)=v90 rise=last
   * switch's middle node: at the trip, and its least height above pd over the ramp
   let margin = v(xcore.xswitch.mid) - v(pd)
   let ramp_start = t0 + 1u
@@ -53,7 +60,6 @@ foreach inow 100p 316p 1n 3.16n 10n
   let charges[k] = currents[k]*(t1-t0)
   let pdtrip[k] = vpd1
   let pdreset[k] = vpd0
-  let rises[k] = trip90 - trip10
   let midtrip[k] = vmid1
   let midmargin[k] = mid_low
   let gate[k] = vbias0 - v(ibias)[0]
@@ -71,11 +77,9 @@ print error_pct
 let pd_trip_mv = 1000*pdtrip[0]
 let gate_error_mv = 1000*gate[2]
 print pd_trip_mv gate_error_mv
-let trip_rise_ns = 1e9*rises[0]
-let trip_rise_max_ns = 1e9*vecmax(rises)
 let mid_trip_mv = 1000*midtrip[0]
 let mid_margin_mv = 1000*midmargin[0]
-print trip_rise_ns trip_rise_max_ns mid_trip_mv mid_margin_mv
+print mid_trip_mv mid_margin_mv
 
 * net current into pd at its trip level, photodiode removed
 alter vleak_pd dc = pdtrip[0]

@@ -279,6 +279,16 @@ MODEL_ROWS = [("channel_code_10n_first", "channel, first code at 10 nA"),
               ("time_error_pct", "time error at 1 nA (%)")]
 
 
+DETECTOR_FIGURES = [("edge", "trip_rise_100p_ns", "trip 10-90 % rise at 100 pA (ns)"),
+                    ("edge", "trip_rise_10p_ns", "trip 10-90 % rise at 10 pA (ns)"),
+                    ("edge", "crossing_charge_100p_pc", "charge per crossing at 100 pA (pC)"),
+                    ("edge", "crossing_charge_10p_pc", "charge per crossing at 10 pA (pC)"),
+                    ("edge", "crossing_peak_100p_na", "peak current over the crossing at 100 pA (nA)"),
+                    ("edge", "approach_peak_na", "peak current before the snap, worse slope (nA)"),
+                    ("edge", "hysteresis_vc_mv", "hysteresis on vc (mV)"),
+                    ("edge", "hysteresis_pd_mv", "hysteresis referred to pd (mV)"),
+                    ("channel", "trip_clear_ns", "trip cleared after edge 1 (ns)"),
+                    ("detector_sleep", "detector_sleep_pa", "detector's share of the sleep current (pA)")]
 POWER_FIGURES = [("sleep", "sleep_dark_na", "asleep, dark (nA)"),
                  ("sleep", "sleep_lit_na", "asleep, 10 nA (nA)"),
                  ("sleep", "switch_gate_max_mv", "switch's worst gate voltage asleep at 10 nA (mV)"),
@@ -385,6 +395,20 @@ def generated(run, schematic, curve_path, histogram_path, switch_run, config, ou
               "conversion the photocurrent's shot noise on the trip charge is sqrt(q·Q), "
               f"{number(conversion_shot_noise_uv(charge, capacitance), 3)} uV at pd, or "
               f"{number(100 * math.sqrt(ELECTRON / charge), 2)} % of the code at any light level.", ""]
+
+    # detector
+    detector = [[title] + [number(bench_figure(run, bench, corner, name), 3) for corner in CORNERS]
+                for bench, name, title in DETECTOR_FIGURES]
+    lines += ["Detector edge", "-------------", "",
+              "The edge bench of the extracted run drives pd with a source from 3 mV above the level where out1 "
+              "crosses mid-rail, falling at the slope of 100 pA and then of 10 pA on 1 pF, after a short reset. "
+              "The charge is what lpw_core draws from vdda above its value where out1 leaves vdda, up to trip's "
+              "90 % point; the peak before the snap is taken up to the moment the Schmitt stage's output "
+              "reaches 10 % of vdda. The hysteresis comes from the bench's held copy, swept down and then up. "
+              "The clearing time is the channel bench's worst of its three conversions, from edge 1 to trip's "
+              "last fall before edge 9 (0 where trip stayed low), and the sleep share is lpw_detector's "
+              "schematic alone asleep (detector_sleep bench).", ""]
+    lines += table(["figure"] + CORNERS, detector)
 
     # model
     parameters = [[title] + [number(bench_figure(run, "model", corner, name)) for corner in CORNERS]

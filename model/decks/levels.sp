@@ -89,20 +89,27 @@ let reset_level_v = op1.v(pd_free)
 setplot op1
 print reset_a reset_level_v
 
-* trip level: coarse sweep, then a fine one around the crossing
+* trip level as pd falls: a coarse sweep down, then a fine one across the crossing
+* The Schmitt stage gives trip a hysteresis of under 1 mV on pd, and inside it a sweep's first point
+* may settle on either branch, so the fine sweep starts 5 mV above the coarse crossing.
+dc vhold 0.7 0 -1m
 let m_coarse = -1
-let m_level = -1
-dc vhold 0 0.7 1m
-meas dc m_coarse when v(trip_held)=vhalf
+meas dc m_coarse when v(trip_held)=vhalf rise=1
 if m_coarse < 0
   echo "levels: trip never crossed half supply in the coarse sweep"
   quit 1
 end
-let fine_start = m_coarse - 1.5m
-let fine_stop = m_coarse + 1.5m
-dc vhold $&fine_start $&fine_stop 5u
-meas dc m_level when v(trip_held)=vhalf
-if m_level < fine_start
+setplot const
+let fine_start = dc1.m_coarse + 5m
+let fine_stop = dc1.m_coarse - 1.5m
+dc vhold $&fine_start $&fine_stop -5u
+if v(trip_held)[0] > vhalf
+  echo "levels: trip was already high at the start of the fine sweep"
+  quit 1
+end
+let m_level = -1
+meas dc m_level when v(trip_held)=vhalf rise=1
+if m_level < fine_stop
   echo "levels: trip never crossed half supply in the fine sweep"
   quit 1
 end
@@ -117,7 +124,9 @@ end
 
 * mean current that the core puts into pd over the ramp from the reset level to the trip level,
 * which a slow conversion sees; the switch's share falls by e every few tens of mV above the trip
-dc vhold $&pd_level_v $&reset_level_v 0.5m
+* Swept down like a conversion, because a sweep up from the trip level starts inside trip's
+* hysteresis, where every stepping method of the operating point failed at tt.
+dc vhold $&reset_level_v $&pd_level_v -0.5m
 meas dc leak_ramp_a avg i(vhold)
 print leak_ramp_a
 
@@ -127,10 +136,17 @@ reset
 op
 let leak_a = i(vhold)
 let int_pd_v = v(pd_int)
-let int_trip_v = v(trip_int)
-print leak_a int_pd_v int_trip_v
+let int_out1_v = v(xint.xdetector.out1)
+print leak_a int_pd_v int_out1_v
+if int_out1_v < 50m or int_out1_v > 2*vhalf - 50m
+  echo "levels: out1 is at a rail at the integration point"
+  quit 1
+end
 
-noise v(trip_int) vnoise_in dec 20 1 100k
+* Noise at out1, since trip sits on a rail on either branch of the Schmitt stage. pd stays at the
+* trip level, where out1 is at the Schmitt stage's falling threshold and the decision is taken, so
+* the noise refers to pd through the first stage's gain at that point.
+noise v(xint.xdetector.out1) vnoise_in dec 20 1 100k
 let noise_v = inoise_total
 print noise_v
 .endc
