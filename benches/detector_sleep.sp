@@ -4,12 +4,11 @@
 vdda vdda 0 {vdd}
 vss vss 0 0
 
-* asleep: vc clamped to vss, the hold on (rst_b low) and the mirror's gate line at vdda
+* asleep: vc clamped to vss and the hold on (rst_b low)
 vvc vc 0 0
 vrst_b rst_b 0 0
-vbias bias 0 {vdd}
 * the starving leg is off in sleep, so starve is left to its leakage
-xdetector vdda vss vc starve bias rst_b trip lpw_detector
+xdetector vdda vss vc starve rst_b trip lpw_detector
 ctrip trip 0 5f
 
 .control

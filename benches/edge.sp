@@ -81,7 +81,7 @@ let pd_level_mv = 1000*pd_level
 let pd_trip_mv = 1000*pd_trip
 print pd_level_mv pd_trip_mv
 
-* release level on the way up, and the hysteresis that the Schmitt stage puts on vc
+* release level on the way up, and the hysteresis on vc
 dc vhold 0 0.7 0.1m
 meas dc pd_release when v(trip_held)=vhalf
 meas dc vc_release find v(xcore_held.vc) when v(trip_held)=vhalf
@@ -111,16 +111,14 @@ while k < 2
   alterparam pd_start = $&start
   alterparam slope = $&slope_now
   reset
-  save v(trip) v(xcore.xdetector.out1) v(xcore.xdetector.snap) i(vcore)
+  save v(trip) v(xcore.xdetector.out1) i(vcore)
   tran 1n $&tstop 0 20n
   let t10 = 0
   let t90 = 0
   let tout = 0
-  let tsnap = 0
   meas tran t10 when v(trip)=v10 rise=last
   meas tran t90 when v(trip)=v90 rise=last
   meas tran tout when v(xcore.xdetector.out1)=v90 fall=last
-  meas tran tsnap when v(xcore.xdetector.snap)=v10 rise=last
   if t90 < tramp
     echo "edge: trip did not rise during the ramp"
     quit 1
@@ -129,8 +127,8 @@ while k < 2
     echo "edge: out1 did not fall during the ramp"
     quit 1
   end
-  if tsnap < tout
-    echo "edge: the Schmitt stage moved before out1 left vdda"
+  if tout > t10
+    echo "edge: trip rose before out1 left vdda"
     quit 1
   end
   let rises[k] = t90 - t10
@@ -147,13 +145,13 @@ while k < 2
   end
 
   * core current above its value where out1 leaves vdda, up to trip's 90 % point, and its
-  * peak before the Schmitt stage moves
+  * peak before trip leaves vss
   let icore = -i(vcore)
   meas tran ibase find icore at=tout
   let extra = icore - ibase
   meas tran qextra integ extra from=tout to=t90
   meas tran ipeak max extra from=tout to=t90
-  meas tran iapproach max extra from=tout to=tsnap
+  meas tran iapproach max extra from=tout to=t10
   let charges[k] = qextra
   let peaks[k] = ipeak
   let approach_peaks[k] = iapproach

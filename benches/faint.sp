@@ -2,22 +2,9 @@
 .include spice/lpw_core.sp
 .include spice/lipwmfront.sp
 .include benches/include/photodiode_bench.inc
-.include benches/include/trip_guard.inc
 
 .control
 set num_threads=1
-
-* the detector's trip level as pd falls, for the step guard
-dc vhold 0.7 0 -0.1m
-meas dc guard_trip when v(trip_held)=vhalf
-if guard_trip < 0
-  echo "the held copy never tripped"
-  quit 1
-end
-alterparam held=0
-alterparam guard_level=$&guard_trip
-reset
-setplot const
 save v(rst_sw) v(trip)
 compose currents values 10p 31.6p 1n
 let charges = currents*0
@@ -25,7 +12,7 @@ let k = 0
 foreach inow 10p 31.6p 1n
   alterparam iin=$inow
   reset
-  * steps of about 1 mV on pd, and short ones across the trip level under the step guard
+  * steps of about 1 mV on pd
   let tstop = 32u + 7.5*170f/currents[k]
   let tmax = 1.12e-15/currents[k]
   tran 1n $&tstop 0 $&tmax

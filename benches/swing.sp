@@ -2,24 +2,11 @@
 .include spice/lpw_core.sp
 .include spice/lipwmfront.sp
 .include benches/include/photodiode_bench.inc
-.include benches/include/trip_guard.inc
 
 .control
 set num_threads=1
-
-* the detector's trip level as pd falls, for the step guard
-dc vhold 0.7 0 -0.1m
-meas dc guard_trip when v(trip_held)=vhalf
-if guard_trip < 0
-  echo "the held copy never tripped"
-  quit 1
-end
-alterparam held=0
-alterparam guard_level=$&guard_trip
-reset
-setplot const
 save v(pd) v(rst_sw) v(trip)
-* steps of about 1 mV on pd, and short ones across the trip level under the step guard
+* steps of about 1 mV on pd
 tran 1n 1.3m 0 1.12u
 meas tran t0 when v(rst_sw)=vdhalf fall=2
 meas tran t1 when v(trip)=vhalf rise=last

@@ -2,7 +2,6 @@
 .include spice/lpw_core.sp
 .include spice/lipwmfront.sp
 .include benches/include/photodiode_bench.inc
-.include benches/include/trip_guard.inc
 
 * channel held at a fixed pd in integration, for the leakage figure
 vleak_pd leak_pd 0 0.3
@@ -15,18 +14,6 @@ xleak vdda vss leak_pd leak_ibias leak_rst leak_boost leak_sleep leak_trip lipwm
 
 .control
 set num_threads=1
-
-* the detector's trip level as pd falls, for the step guard
-dc vhold 0.7 0 -0.1m
-meas dc guard_trip when v(trip_held)=vhalf
-if guard_trip < 0
-  echo "the held copy never tripped"
-  quit 1
-end
-alterparam held=0
-alterparam guard_level=$&guard_trip
-reset
-setplot const
 save v(pd) v(rst_sw) v(trip) v(ibias) v(xcore.xswitch.mid)
 compose currents values 100p 316p 1n 3.16n 10n
 let charges = currents*0
@@ -39,7 +26,7 @@ let k = 0
 foreach inow 100p 316p 1n 3.16n 10n
   alterparam iin=$inow
   reset
-  * steps of about 1 mV on pd, and short ones across the trip level under the step guard
+  * steps of about 1 mV on pd
   let tstop = 32u + 7.5*170f/currents[k]
   let tmax = 1.12e-15/currents[k]
   tran 1n $&tstop 0 $&tmax

@@ -219,13 +219,14 @@ rst is high (in reset and asleep) a footer opens the first stage and a small
 PMOS pulls its output to vdda, so trip is low and no stage idles at mid-rail
 while vc sits at its threshold before the boost window.
 
-The detector has no regeneration. Its edge follows the slope of vc, so at
-100 pA trip takes 2.8 us at typical, 1.1 us at ss_1p08v_0c and 16 us at
-ff_1p32v_70c to rise from 10 to 90 % (trip_edge under "Results"), and 63 us
-at 10 pA at typical (faint bench). That is far outside the 10 ns of
-the project's row, and the input of lpw_control's synchroniser sees a slow
-edge. The two flops resolve it, but a logic block of the system that reads
-trip directly must not.
+The detector has no regeneration. Its edge follows the slope of vc, so trip
+takes microseconds to rise at 100 pA and tens of microseconds at 10 pA, far
+outside the 10 ns of the project's row (trip_edge under "Results" and the
+edge bench under "Detector edge"). The input of lpw_control's synchroniser
+sees a slow edge. The two flops resolve it, but a logic block of the system
+that reads trip directly must not. While out1 crawls through mid-rail the
+second stage conducts up to a few microamps, which the edge bench gives as
+the charge per crossing.
 
 Sleep
 -----

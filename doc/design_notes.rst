@@ -290,6 +290,105 @@ The detector lands with its hold and the starved second stage, and without
 feedback. trip_edge stays unmet and is listed as pending, with the figures of
 the landed detector.
 
+Regenerative detector, fourth attempt
+-------------------------------------
+
+The fourth detector kept the first stage and its hold and added a Schmitt
+stage after out1, so nothing fed back into vc or out1, and a two-inverter
+buffer. The Schmitt stage draws its current through a 1/1 um PMOS on the
+mirror's gate line, about 50 nA at every corner and nothing in sleep. A PMOS
+pair gated by out1 leads to its output snap, a stacked NMOS pair pulls snap
+down, and a 0.15/2 um PMOS gated by snap drains the pair's middle node while
+snap is low. It was drawn (the detector 13.2 by 7.7 um, lpw_core unchanged at
+49.28 by 52.70 um, DRC and LVS clean) and is kept in commit 418c788. On the
+extracted core the edge bench gave a rise of 2.1, 3.0 and 3.7 ns at tt,
+ss_1p08v_0c and ff_1p32v_70c, the worse of the two slopes, and the core drew
+at most 48 nA above its idle current before trip left vss (``signoff sim
+signoff/lipwmfront.toml edge`` at 418c788). The hysteresis on vc was 8.7,
+10.1 and 3.8 mV. With the feedback device left out the rise was 18, 32 and
+121 ns at 10 pA (schematic scratch runs), so the planted fault was caught at
+every corner.
+
+Two earlier versions failed in the edge bench. A 0.15/1 um PMOS header gated
+by out1 drew up to 2.1 uA at tt, because out1 takes about 3 mV of pd, 30 us
+at 100 pA, to fall from vdda to the stage's threshold. With a single short
+NMOS pull-down, snap hung between 0.55 and 1.1 V for about 300 ns at
+ff_1p32v_70c. The NMOS's drain-induced barrier lowering balanced the 50 nA
+source there, and the buffer drew up to 27 uA meanwhile. A feedback NMOS from
+vdda cured that (1.8 ns) but added 0.36 nA of sleep leakage at ff, against
+0.11 nA of margin, so the pull-down became a stacked pair (3.2 ns, schematic).
+
+The detector was withdrawn because the benches whose steps follow pd could
+not run it. transfer stopped with "Timestep too small ... trouble with node
+pd" at the snap, at tt on the schematic and at ss_1p08v_0c and ff_1p32v_70c
+on the extracted core. Inside the hysteresis band the stage has two DC
+solutions, and where a branch ends its Jacobian is singular, so a long time
+step lands on the tripped branch early or its Newton iteration fails. In one
+crossing repeated with step ceilings scaled by 0.88 to 1.11, 4 of 24 runs
+stopped at 3.5 us steps and none of 144 at 0.5 to 1.44 us on the schematic,
+but the extracted core still stopped at 1 us. abstol=1e-15, chgtol=1e-18,
+cshunt, rshunt, itl4, maxord=1 and method=trap each changed which runs
+stopped, and none removed the stops. A step guard (a behavioural probe of pd,
+off the circuit, that swings a 1 pF capacitor through a sine of 100 uV of pd
+around the held copy's trip level) let transfer finish at all three corners
+on the extracted core. It then took about 12 minutes at tt, and linearity
+rose to 4.07, 4.41 and 3.15 % against 3.38, 3.40 and 2.92 % for the landed
+detector, because trip now waits for out1 to fall to about 0.25 V. The
+model's conversion deck timed the snap up to one step (0.3 us) early at
+100 pA. A version kept in commit cf2d908 stops a first run 2 mV above the
+trip level, predicts both crossings from pd's slope, and forces steps of
+2.5 ns around each snap and of 100 ns through each boost. On the extracted
+core it fitted the delay with residuals of 8.8, 30.1 and 32.1 ns and the
+model bench met model_codes (1, 0, 1 counts) and model_time (0.041, 0.0045,
+0.039 %) in 150 to 200 s a corner, with the levels deck's out1 renamed by
+hand. That rename is needed because a command bench reaches the extracted
+core's flat net names (xdetector_out1) and not the schematic's. The
+cosimulated benches were run only at tt on the schematic. Two things are left
+for the next attempt: steps of a few ns across the snap in the photodiode
+benches at a cost the CI can carry, and a threshold on out1 near mid-rail (a
+diode-connected PMOS under the feedback device would lift the middle node by
+one threshold), which would give back the linearity lost at 10 nA.
+
+The detector_sleep bench, kept with the landed detector, shows that the
+landed second stage leaks 6.71 nA of the channel's 9.89 nA asleep at
+ff_1p32v_70c, most of it through its 0.6/0.13 um PMOS. The fourth attempt's
+detector leaked 0.96 nA there, because its output PMOS is 1 um long.
+
+Timing an edge that follows a slow ramp
+---------------------------------------
+
+The edge bench must resolve nanoseconds while pd falls at 10 pA on 1 pF.
+From 3 mV above the level where out1 crosses mid-rail the 10 pA ramp lasts
+about 600 us, so a 1 ns ceiling would take 600,000 steps. The bench instead
+sets chgtol to 1e-18, far below the few fC that move trip, so that ngspice
+shortens its steps across the edge by itself, with a 20 ns ceiling elsewhere.
+It fails when the largest step across an edge exceeds 1 ns or a fifth of the
+edge. On the first Schmitt version at tt (schematic scratch runs) the 100 pA
+rise read 1.52 ns with a 1 ns ceiling (64,260 points, 133 s) and with the
+20 ns ceiling (3,520 points, 18 s). A train of source corners every ns
+across a window, the other way to force short steps, took over ten minutes
+for one 10 pA ramp.
+
+Levels deck swept the wrong way
+-------------------------------
+
+The model's levels deck found the trip level by sweeping pd upward and
+reading trip, which with hysteresis after out1 finds the release level. It
+now sweeps down, as a conversion goes, and starts its fine sweep 5 mV above
+the coarse crossing. Its checks for a missed crossing had never fired,
+because the starting values lived in another plot than the one the checks
+read. They now do. The noise is still taken at trip, which the landed
+detector drives without hysteresis. Taking it at out1 waits for a detector
+that snaps, and needs the extracted net's own name (above).
+
+Switch middle node
+------------------
+
+No holder for the switch's middle node is built. The pull-up to vdda keeps
+the middle node above pd's reset level, which is what the review's fix asked
+for, and linearity_hot_mismatch is met with it (3.21 %, mean plus three sigma
+of 40 samples at ff_1p32v_70c, CI run at 30502cc).
+
 Noise bench held pd below the solver's tolerance
 ------------------------------------------------
 

@@ -227,8 +227,8 @@ model's repair, which follow this step.
        regenerating detector tried could be judged by the benches (design
        notes, "Regenerative detector not landed").
      - supply_1n_corners, supply_10n and sleep_current cover the hold and the
-       starved stage; trip_edge (transfer, every corner) is unmet and on the
-       pending list, as is the fault with the feedback device left out
+       starved stage; trip_edge (edge bench, every corner) is unmet and on
+       the pending list, as is the fault with the feedback device left out
    * - 20
      - The reset state drew I_RST (1.77 uA) for the whole 16 us reset and
        whenever the controller idled, so a 10 nA cycle averaged 1.18 uA at
@@ -245,10 +245,9 @@ model's repair, which follow this step.
      - yield on linearity at the hot corner
      - The middle node is held at or above pd's reset level (finding 26).
      - linearity_hot_mismatch (40 samples at ff_1p32v_70c); transfer prints
-       the middle node and pd's mean current over the ramp. The holder is not
-       built: a follower holder let bright light read as dark (design notes),
-       so the middle node is still pulled to vdda, and the holder is on the
-       pending list
+       the middle node and pd's mean current over the ramp. No holder is
+       built, because the pull-up to vdda already keeps the middle node above
+       pd's reset level (finding 33)
    * - 22
      - The model's noise was the integration noise alone, 74 uV at tt
        against 127.5 uV with the reset kT/C, so its histogram showed half
@@ -286,7 +285,7 @@ model's repair, which follow this step.
      - The middle node is held at or above pd's reset level at every corner,
        never below pd, with margin over the holder's own mismatch.
      - linearity at ff_1p32v_70c; linearity_hot_mismatch; transfer's
-       mid_margin_mv; the holder itself is pending (finding 21)
+       mid_margin_mv
    * - 27
      - After the flow lpw_control draws tens of microwatts at 8 MHz, about a
        hundred times the analog channel, so power rows on vdda pass while
@@ -327,3 +326,54 @@ model's repair, which follow this step.
      - In sleep vc is clamped to vss, so pd sits near 0 V through the closed
        switch. Circuit faults in lipwmfront will patch its layout script too.
      - sleep bench (switch_gate_max_mv); swap_rst_boost in step 5
+
+Review of step 4's analog landing
+---------------------------------
+
+The landing of the analog repairs and sleep was then read and run: CI from a
+fresh clone, the rows from its values, and trial runs of a regenerative
+detector on a copy of the channel (schematic, three corners). Each finding
+was fixed in the plan, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - trip_edge was judged in the transfer bench, whose steps follow about
+       1 mV of pd (11 us at 100 pA). It steps over a snap of nanoseconds and
+       prints its own step as the rise (2,088 ns with a working Schmitt
+       stage). Regeneration fed into vc gave the noise bench a tripped
+       operating point, and a detector latched until reset fired on the
+       glitch between edges 0 and 1 and never cleared.
+     - the edge row could not be judged
+     - Regeneration stays inside the detector after out1, never feeds vc and
+       never latches. trip_edge is judged in a short edge bench that ramps
+       pd by a source at the slopes of 100 pA and 10 pA with short steps
+       across the edge.
+     - edge bench (trip_edge, every corner). A Schmitt detector met it on the
+       extracted core (3.7 ns worst, design notes) but was withdrawn because
+       the benches that follow pd could not run it, so trip_edge and the
+       fault with the feedback left out stay pending
+   * - 33
+     - The planned holder of the switch's middle node (about 0.5 V from 1 to
+       2 nA) cannot hold at bright light: at 2 uA pd falls about 0.5 V below
+       vss once the switch opens, and bright light read as dark.
+     - broke bright_overrange
+     - The pull-up to vdda stays. It keeps the middle node above pd's reset
+       level, which is all finding 26 needs. No holder is built.
+     - bright_overrange, bright_timeout and linearity_hot_mismatch
+   * - 34
+     - The model's levels deck swept pd upward and read trip. With
+       hysteresis after out1 that finds the release level, its fine sweep
+       can start on the wrong branch, and trip is bistable for .op and
+       .noise.
+     - would stop rows 5 and 7 once a Schmitt stage lands
+     - The levels deck sweeps pd downward, starts its fine sweep above the
+       hysteresis band and takes the noise at out1.
+     - model bench at every corner (model_codes, model_time)

@@ -18,7 +18,7 @@ GDS = Path(__file__).resolve().parent.parent / "build" / "gds" / "lpw_core.gds"
 # block origins in um
 MIRROR_Y = 9.8
 SLEEP_X = 8.0
-DETECTOR_X = 17.8
+DETECTOR_X = 36.5
 
 # routing channel between the input pair and the mirror
 VC_Y = 7.3
@@ -26,14 +26,14 @@ WIRE = 0.3
 STRAP = 0.6
 INPUT_VDDA_X = 1.5
 INPUT_VSS_X = 3.3
-DETECTOR_VDDA_X = 30.7
+DETECTOR_VDDA_X = 47.5
 SLEEP_VDDA_X = 16.2
 
-# gate line from the mirror to the sleep devices and the detector's bias, under the mirror
+# gate line from the mirror to the sleep devices, under the mirror
 GATE_LINE_Y = 9.4
 IBIAS_X = 7.6
 
-# starving leg from the mirror to the detector, on Metal3 across the vc leg and the bias drop
+# starving leg from the mirror to the detector, on Metal3 over the boost tracks
 STARVE_Y = 8.6
 
 
@@ -56,23 +56,19 @@ def draw(layout):
     sleep = place(top, *lpw_sleep.draw(layout), SLEEP_X, 0)
 
     # vc: input pair, mirror and detector on one Metal3 run through the channel
-    # The mirror's leg comes down on Metal2, so that the starving leg can cross it on Metal3.
     input_vc, mirror_vc, detector_vc = front["vc"].center(), mirror["vc"].center(), detector["vc"].center()
-    run_end = max(mirror_vc.x, detector_vc.x)
-    parts.wire(top, METAL3, [(input_vc.x, input_vc.y), (input_vc.x, VC_Y), (run_end, VC_Y)], WIRE)
-    parts.wire(top, METAL3, [(detector_vc.x, VC_Y), (detector_vc.x, detector_vc.y)], WIRE)
-    parts.wire(top, METAL2, [(mirror_vc.x, mirror_vc.y), (mirror_vc.x, VC_Y)], WIRE)
-    for point in (input_vc, detector_vc):
+    parts.wire(top, METAL3, [(input_vc.x, input_vc.y), (input_vc.x, VC_Y), (detector_vc.x, VC_Y),
+                             (detector_vc.x, detector_vc.y)], WIRE)
+    parts.wire(top, METAL3, [(mirror_vc.x, VC_Y), (mirror_vc.x, mirror_vc.y)], WIRE)
+    for point in (input_vc, mirror_vc, detector_vc):
         parts.via(top, METAL2, METAL3, point.x, point.y)
     sleep_vc = sleep["vc"].center()
-    for x in (sleep_vc.x, mirror_vc.x):
-        parts.via(top, METAL2, METAL3, x, VC_Y)
+    parts.via(top, METAL2, METAL3, sleep_vc.x, VC_Y)
 
-    # gate line from the mirror down to the sleep devices and on to the detector's bias
-    mirror_gate, sleep_gate, bias = mirror["gate"].center(), sleep["gate"].center(), detector["bias"].center()
+    # gate line from the mirror down to the sleep devices
+    mirror_gate, sleep_gate = mirror["gate"].center(), sleep["gate"].center()
     parts.wire(top, METAL2, [(sleep_gate.x, sleep_gate.y), (sleep_gate.x, GATE_LINE_Y),
                              (mirror_gate.x, GATE_LINE_Y), (mirror_gate.x, mirror_gate.y)], WIRE)
-    parts.wire(top, METAL2, [(sleep_gate.x, GATE_LINE_Y), (bias.x, GATE_LINE_Y), (bias.x, bias.y)], WIRE)
 
     # ibias from the sleep devices down to the bottom edge
     sleep_ibias = sleep["ibias"].center()
@@ -109,9 +105,9 @@ def draw(layout):
 
     # vdda: Metal3 straps from the lower blocks' rails up to the mirror's top strap
     mirror_vdda = mirror["vdda"].center().y
-    for x, rail, layer in ((INPUT_VDDA_X, front["vdda"], METAL2), (DETECTOR_VDDA_X, detector["vdda"], METAL1)):
+    for x, rail in ((INPUT_VDDA_X, front["vdda"]), (DETECTOR_VDDA_X, detector["vdda"])):
         strap(top, METAL3, x, rail.center().y, mirror_vdda, STRAP)
-        parts.via(top, layer, METAL3, x, rail.center().y)
+        parts.via(top, METAL2, METAL3, x, rail.center().y)
         parts.via(top, METAL2, METAL3, x, mirror_vdda)
     sleep_rail = sleep["vdda"].center().y
     strap(top, METAL3, SLEEP_VDDA_X, sleep_rail, mirror_vdda, STRAP)

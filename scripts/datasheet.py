@@ -284,7 +284,7 @@ DETECTOR_FIGURES = [("edge", "trip_rise_100p_ns", "trip 10-90 % rise at 100 pA (
                     ("edge", "crossing_charge_100p_pc", "charge per crossing at 100 pA (pC)"),
                     ("edge", "crossing_charge_10p_pc", "charge per crossing at 10 pA (pC)"),
                     ("edge", "crossing_peak_100p_na", "peak current over the crossing at 100 pA (nA)"),
-                    ("edge", "approach_peak_na", "peak current before the snap, worse slope (nA)"),
+                    ("edge", "approach_peak_na", "peak current before trip leaves vss, worse slope (nA)"),
                     ("edge", "hysteresis_vc_mv", "hysteresis on vc (mV)"),
                     ("edge", "hysteresis_pd_mv", "hysteresis referred to pd (mV)"),
                     ("channel", "trip_clear_ns", "trip cleared after edge 1 (ns)"),
@@ -403,8 +403,7 @@ def generated(run, schematic, curve_path, histogram_path, switch_run, config, ou
               "The edge bench of the extracted run drives pd with a source from 3 mV above the level where out1 "
               "crosses mid-rail, falling at the slope of 100 pA and then of 10 pA on 1 pF, after a short reset. "
               "The charge is what lpw_core draws from vdda above its value where out1 leaves vdda, up to trip's "
-              "90 % point; the peak before the snap is taken up to the moment the Schmitt stage's output "
-              "reaches 10 % of vdda. The hysteresis comes from the bench's held copy, swept down and then up. "
+              "90 % point, and its peak is also given up to trip's 10 % point. The hysteresis comes from the bench's held copy, swept down and then up. "
               "The clearing time is the channel bench's worst of its three conversions, from edge 1 to trip's "
               "last fall before edge 9 (0 where trip stayed low), and the sleep share is lpw_detector's "
               "schematic alone asleep (detector_sleep bench).", ""]

@@ -3,6 +3,6 @@
 xsense pd_gate vc vss lpw_sense
 xswitch pd vc rst vdda vss lpw_switch
 xmirror vdda vss ibias gate vc boost boost_b sleep sleep_b starve lpw_mirror
-xdetector vdda vss vc starve gate rst_b trip lpw_detector
+xdetector vdda vss vc starve rst_b trip lpw_detector
 
 .ends lpw_core

@@ -44,83 +44,20 @@ rsleep_b sleep_b_src sleep_b 1k
 xcore vdda vss pd pd ibias rst rst_b boost boost_b sleep sleep_b trip lpw_core
 ctrip trip 0 5f
 
-* Steps of 1 us put pd's reset level most of a millivolt off at low light, so corners every
-* 100 ns force short steps through the boost of each reset.
-vsettle_first settle_first 0 pulse(0 1 {treset-tboost} 100n 100n 100n 300n {ceil((tboost+1u)/300n)})
-rsettle_first settle_first 0 1k
-vsettle_last settle_last 0 pulse(0 1 {tedge0-tboost} 100n 100n 100n 300n {ceil((tboost+1u)/300n)})
-rsettle_last settle_last 0 1k
-
-* corners every 2.5 ns around each trip, placed after the first run
-.param tguard_first=1
-.param tguard_last=1
-.param nguard=1
-vguard_first guard_first 0 pulse(0 1 {tguard_first} 2.5n 2.5n 2.5n 7.5n {nguard})
-rguard_first guard_first 0 1k
-vguard_last guard_last 0 pulse(0 1 {tguard_last} 2.5n 2.5n 2.5n 7.5n {nguard})
-rguard_last guard_last 0 1k
-
-* 1 until edge 0 of the first conversion, then pd
-bwatch watch 0 v=time < treset ? 1 : v(pd)
-
 .csparam iin={iin}
 .csparam qmax={qmax}
-.csparam treset={treset}
 .csparam tedge0={tedge0}
 .csparam pd_level={pd_level}
 .csparam vhalf={vdd/2}
 
 .control
 set num_threads=1
-save v(pd) v(rst) v(trip) v(watch)
-
-* The direct operating point fails here and leaves its message behind, which ngspice would then
-* print at the stop below in place of a pause, so the operating point starts with gmin stepping.
-option noopiter
-
-* Steps of at most 0.1 mV on pd, because the detector delay is the small difference of two times
-* that are both a conversion long, and of at most 1 us, since longer ones can stall at the snap.
-* Margin for a trip charge of 1.5 qmax.
-let tstop = tedge0 + 1.5*qmax/iin
-let tmax = min(0.112e-15/iin, 1u)
-let stop_level = pd_level + 2m
-let slope_level = pd_level + 5m
-let guard_period = 7.5n
-
-* first run, up to 2 mV above the trip level in the first conversion
-stop when v(watch) < $&stop_level
-tran 1n $&tstop 0 $&tmax
-let m_slope = -1
-meas tran m_slope when v(pd)=slope_level fall=1 from=$&treset
-let last = length(time) - 1
-if m_slope < treset or v(watch)[last] > stop_level
-  echo "block run: the first run did not stop short of the trip level"
-  quit 1
-end
-
-* first crossing from pd's last 3 mV
-let slope = (v(pd)[last] - slope_level) / (time[last] - m_slope)
-let first_cross = time[last] + (pd_level - v(pd)[last]) / slope
-
-* A step that spans the Schmitt stage's snap can land on the tripped branch early, or stall the
-* run, so the full run takes steps of 2.5 ns from 1 us before each predicted crossing until well
-* after the trip. The detector delay goes as one over the square root of the current and reaches
-* 3 us at 100 pA when slow and cold, so the window allows twice that. Both conversions start
-* from the same reset level, so the second crossing comes tedge0 - treset after the first.
-setplot const
-let guard_after = 1u + 2u*sqrt(1n/iin)
-let guard_first = tran1.first_cross - 1u
-let guard_start = guard_first + tedge0 - treset
-let guard_pulses = floor((1u + guard_after) / guard_period) + 1
-let guard_stop = guard_start + guard_pulses * guard_period
-alterparam tguard_first = $&guard_first
-alterparam tguard_last = $&guard_start
-alterparam nguard = $&guard_pulses
-
-* full run
-* reset drops the saves and the stop as well, so the saves are given again.
-reset
 save v(pd) v(rst) v(trip)
+
+* steps of about 0.1 mV on pd, because the detector delay is the small difference of two times
+* that are both a conversion long; margin for a trip charge of 1.5 qmax
+let tstop = tedge0 + 1.5*qmax/iin
+let tmax = 0.112e-15/iin
 tran 1n $&tstop 0 $&tmax
 
 * a failed meas keeps the old value, so each starts from -1
@@ -143,10 +80,6 @@ if m_cross < m_fall
 end
 if m_trip < m_cross
   echo "block run: no trip after pd reached the trip level"
-  quit 1
-end
-if m_cross < guard_start or m_trip > guard_stop
-  echo "block run: the crossing or the trip fell outside the short steps"
   quit 1
 end
 if trip_end < vhalf

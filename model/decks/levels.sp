@@ -90,8 +90,8 @@ setplot op1
 print reset_a reset_level_v
 
 * trip level as pd falls: a coarse sweep down, then a fine one across the crossing
-* The Schmitt stage gives trip a hysteresis of under 1 mV on pd, and inside it a sweep's first point
-* may settle on either branch, so the fine sweep starts 5 mV above the coarse crossing.
+* Both go down as a conversion does, because with hysteresis after out1 a sweep up finds the release
+* level, and the fine sweep starts 5 mV above the coarse crossing to begin on the untripped branch.
 dc vhold 0.7 0 -1m
 let m_coarse = -1
 meas dc m_coarse when v(trip_held)=vhalf rise=1
@@ -124,8 +124,7 @@ end
 
 * mean current that the core puts into pd over the ramp from the reset level to the trip level,
 * which a slow conversion sees; the switch's share falls by e every few tens of mV above the trip
-* Swept down like a conversion, because a sweep up from the trip level starts inside trip's
-* hysteresis, where every stepping method of the operating point failed at tt.
+* swept down like a conversion, so that it never starts inside a hysteresis band
 dc vhold $&reset_level_v $&pd_level_v -0.5m
 meas dc leak_ramp_a avg i(vhold)
 print leak_ramp_a
@@ -136,17 +135,10 @@ reset
 op
 let leak_a = i(vhold)
 let int_pd_v = v(pd_int)
-let int_out1_v = v(xint.xdetector.out1)
-print leak_a int_pd_v int_out1_v
-if int_out1_v < 50m or int_out1_v > 2*vhalf - 50m
-  echo "levels: out1 is at a rail at the integration point"
-  quit 1
-end
+let int_trip_v = v(trip_int)
+print leak_a int_pd_v int_trip_v
 
-* Noise at out1, since trip sits on a rail on either branch of the Schmitt stage. pd stays at the
-* trip level, where out1 is at the Schmitt stage's falling threshold and the decision is taken, so
-* the noise refers to pd through the first stage's gain at that point.
-noise v(xint.xdetector.out1) vnoise_in dec 20 1 100k
+noise v(trip_int) vnoise_in dec 20 1 100k
 let noise_v = inoise_total
 print noise_v
 .endc

@@ -46,8 +46,11 @@ soon as any cell of its bench is simulated from SPICE, and every analog bench
 contains lpw_driver, so those figures come from the extracted lpw_core driven
 by the schematic lpw_driver. The model bench compares lpw_model, fitted at
 each corner from block runs of the extracted core, with the channel on
-transistors. The logic bench runs lpw_control with the model in Icarus, and
-the flow rows come from the stock OpenROAD flow. doc/datasheet.rst sets the
+transistors. trip's edge is timed by the edge bench alone, which drives pd
+from a source at the slopes of 100 pA and 10 pA with short steps across the
+edge, because the benches whose steps follow pd cannot time it. The logic
+bench runs lpw_control with the model in Icarus, and the flow rows come from
+the stock OpenROAD flow. doc/datasheet.rst sets the
 figures of the same run beside those of the schematic, per corner, and
 signoff/pending lists what stays open.
 
