@@ -381,6 +381,19 @@ read. They now do. The noise is still taken at trip, which the landed
 detector drives without hysteresis. Taking it at out1 waits for a detector
 that snaps, and needs the extracted net's own name (above).
 
+Corner files refitted onto a logic bench boundary
+-------------------------------------------------
+
+make model-corners on the landed detector, with the new levels deck, moved
+the fitted delay at tt from t0 = 364 ns and k = −34 ns to t0 = 522 ns and
+k = −75 ns. The logic bench runs the model from the tt file, and its 200 nA
+case then put trip 0.2 ns before edge 9, so it read code 10 without the
+over-range flag and the bench counted 2 failures (CI run at 81c0c34). The
+case stands at the boundary between over-range and a normal capture, and the
+delay fit that moved it is the one the low-power controller step replaces
+with a physical law. The corner files stay as fitted at 80e9b02 until then,
+and the model bench in CI still fits its own parameters at every corner.
+
 Switch middle node
 ------------------
 
