@@ -269,7 +269,7 @@ Limits of use
 Results
 -------
 
-The extracted figures come from `make signoff` at commit 30502cc, in which signoff simulated the extracted layout of lpw_core (Magic's capacitance extraction) with the schematic of lpw_driver. signoff labels these figures "schematic" in its own tables, because lpw_driver is in every bench. The schematic figures come from `make schematic-run` at commit 30502cc with uncommitted changes, the same benches on the schematic of lpw_core. The model's figures come from the model bench of the extracted run.
+The extracted figures come from `make signoff` at commit f57285a, in which signoff simulated the extracted layout of lpw_core (Magic's capacitance extraction) with the schematic of lpw_driver. signoff labels these figures "schematic" in its own tables, because lpw_driver is in every bench. The schematic figures come from `make schematic-run` at commit f57285a with uncommitted changes, the same benches on the schematic of lpw_core. The model's figures come from the model bench of the extracted run.
 
 .. list-table::
    :header-rows: 1
@@ -319,9 +319,9 @@ The extracted figures come from `make signoff` at commit 30502cc, in which signo
    * - model_time
      - %
      - ≤ 3
-     - 0.2257 / 0.3203
-     - 0.1934 / 0.271
-     - 0.1899 / 0.2885
+     - 0.2257 / 0.3202
+     - 0.1933 / 0.2709
+     - 0.1856 / 0.2856
    * - convert_typical
      - counts
      - ≥ 640 and ≤ 1280
@@ -397,9 +397,9 @@ The extracted figures come from `make signoff` at commit 30502cc, in which signo
    * - trip_edge
      - ns
      - ≤ 10
-     - 3581 / 2776
-     - 1106 / 1104
-     - 8261 / 1.62e+04
+     - 2.611e+04 / 2.61e+04
+     - 9578 / 9580
+     - 5.616e+04 / 5.607e+04
    * - bright_overrange
      - 
      - ≥ 1
@@ -479,7 +479,7 @@ Operating point of lpw_sense alone, diode-connected, at the nominal I_INT (50 nA
 Switch leakage against length
 -----------------------------
 
-Off current of one 0.5 um wide sg13_lv NMOS at ff_1p32v_70c, gate and bulk at 0 V, drain at vdda and source at pd's trip level (0.154 V), from `signoff sim signoff/lipwmfront.toml switch_leakage --corner ff_1p32v_70c` at commit 30502cc with uncommitted changes.
+Off current of one 0.5 um wide sg13_lv NMOS at ff_1p32v_70c, gate and bulk at 0 V, drain at vdda and source at pd's trip level (0.154 V), from `signoff sim signoff/lipwmfront.toml switch_leakage --corner ff_1p32v_70c` at commit f57285a with uncommitted changes.
 
 .. list-table::
    :header-rows: 1
@@ -523,6 +523,55 @@ The noise at pd is an estimate from .noise at the integration point (ngspice has
 
 The photodiode's own shot noise belongs to the sensor and is not counted in that figure. Its dark current alone gives 90 uV rms at 27 °C and 580 uV at 70 °C from 1 Hz, on the 1 pF that the model's fit puts on pd at tt. Over one conversion the photocurrent's shot noise on the trip charge is sqrt(q·Q), 139 uV at pd, or 0.11 % of the code at any light level.
 
+Detector edge
+-------------
+
+The edge bench of the extracted run drives pd with a source from 3 mV above the level where out1 crosses mid-rail, falling at the slope of 100 pA and then of 10 pA on 1 pF, after a short reset. The charge is what lpw_core draws from vdda above its value where out1 leaves vdda, up to trip's 90 % point, and its peak is also given up to trip's 10 % point. The hysteresis comes from the bench's held copy, swept down and then up. The clearing time is the channel bench's worst of its three conversions, from edge 1 to trip's last fall before edge 9 (0 where trip stayed low).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_1p08v_0c
+     - ff_1p32v_70c
+   * - trip 10-90 % rise at 100 pA (ns)
+     - 2.67e+03
+     - 1.05e+03
+     - 5.65e+03
+   * - trip 10-90 % rise at 10 pA (ns)
+     - 2.61e+04
+     - 9.58e+03
+     - 5.61e+04
+   * - charge per crossing at 100 pA (pC)
+     - 6.39
+     - 0.705
+     - 19
+   * - charge per crossing at 10 pA (pC)
+     - 62.9
+     - 6.55
+     - 189
+   * - peak current over the crossing at 100 pA (nA)
+     - 1.85e+03
+     - 364
+     - 3.6e+03
+   * - peak current before trip leaves vss, worse slope (nA)
+     - 1.2e+03
+     - 342
+     - 1.36e+03
+   * - hysteresis on vc (mV)
+     - 0
+     - 0.0002
+     - 0
+   * - hysteresis referred to pd (mV)
+     - 0
+     - 0
+     - 0
+   * - trip cleared after edge 1 (ns)
+     - 70.7
+     - 24.8
+     - 178
+
 Model against the transistors
 -----------------------------
 
@@ -546,19 +595,19 @@ model/lpw_model.sv is fitted at each corner from block runs of the extracted lpw
    * - t_0 (ns)
      - 521.7
      - 368.6
-     - 529.9
+     - 529.6
    * - k (ns at 1 nA)
      - -74.8
      - 74.64
-     - -39.27
+     - -38.91
    * - I_leak at the trip level (pA)
      - -0.01083
      - -0.004244
      - 6.357
    * - I_leak over the ramp (pA)
-     - -0.04361
-     - -0.01466
-     - 1.52
+     - -0.04391
+     - -0.01473
+     - 1.511
    * - noise at pd (uV rms)
      - 73.91
      - 63.17
@@ -596,9 +645,9 @@ model/lpw_model.sv is fitted at each corner from block runs of the extracted lpw
      - 105.1
      - 135.8
    * - time error at 1 nA (%)
-     - 0.3203
-     - 0.271
-     - 0.2885
+     - 0.3202
+     - 0.2709
+     - 0.2856
 
 Sleep and power
 ---------------

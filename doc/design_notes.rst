@@ -350,9 +350,15 @@ diode-connected PMOS under the feedback device would lift the middle node by
 one threshold), which would give back the linearity lost at 10 nA.
 
 The detector_sleep bench, kept with the landed detector, shows that the
-landed second stage leaks 6.71 nA of the channel's 9.89 nA asleep at
-ff_1p32v_70c, most of it through its 0.6/0.13 um PMOS. The fourth attempt's
-detector leaked 0.96 nA there, because its output PMOS is 1 um long.
+landed detector draws 6.71 nA of the channel's 9.89 nA asleep at
+ff_1p32v_70c, 0.60 nA at tt and 0.065 nA at ss_1p08v_0c (``signoff sim
+signoff/lipwmfront.toml detector_sleep`` at f57285a, schematic of
+lpw_detector alone). Removing one device at a time in a copy of that deck
+puts about 1.7 nA in the second stage's 0.6/0.13 um PMOS and most of the rest
+in its 0.15/4 um starving NMOS, whose gate sits at vdda in sleep, so its
+large gate area conducts through the oxide. The fourth attempt's detector
+drew 0.96 nA there (the same bench at 418c788), because its output PMOS is
+1 um long and no gate of it is held high over a large area.
 
 Timing an edge that follows a slow ramp
 ---------------------------------------

@@ -287,8 +287,7 @@ DETECTOR_FIGURES = [("edge", "trip_rise_100p_ns", "trip 10-90 % rise at 100 pA (
                     ("edge", "approach_peak_na", "peak current before trip leaves vss, worse slope (nA)"),
                     ("edge", "hysteresis_vc_mv", "hysteresis on vc (mV)"),
                     ("edge", "hysteresis_pd_mv", "hysteresis referred to pd (mV)"),
-                    ("channel", "trip_clear_ns", "trip cleared after edge 1 (ns)"),
-                    ("detector_sleep", "detector_sleep_pa", "detector's share of the sleep current (pA)")]
+                    ("channel", "trip_clear_ns", "trip cleared after edge 1 (ns)")]
 POWER_FIGURES = [("sleep", "sleep_dark_na", "asleep, dark (nA)"),
                  ("sleep", "sleep_lit_na", "asleep, 10 nA (nA)"),
                  ("sleep", "switch_gate_max_mv", "switch's worst gate voltage asleep at 10 nA (mV)"),
@@ -405,8 +404,7 @@ def generated(run, schematic, curve_path, histogram_path, switch_run, config, ou
               "The charge is what lpw_core draws from vdda above its value where out1 leaves vdda, up to trip's "
               "90 % point, and its peak is also given up to trip's 10 % point. The hysteresis comes from the bench's held copy, swept down and then up. "
               "The clearing time is the channel bench's worst of its three conversions, from edge 1 to trip's "
-              "last fall before edge 9 (0 where trip stayed low), and the sleep share is lpw_detector's "
-              "schematic alone asleep (detector_sleep bench).", ""]
+              "last fall before edge 9 (0 where trip stayed low).", ""]
     lines += table(["figure"] + CORNERS, detector)
 
     # model

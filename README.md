@@ -56,7 +56,7 @@ signoff/pending lists what stays open.
 
 <!-- results table: begin -->
 
-Copied by `make readme` from signoff's spec/table.md of `make signoff` at commit 30502cc.
+Copied by `make readme` from signoff's spec/table.md of `make signoff` at commit f57285a.
 
 build/signoff/lipwmfront/spec/table.md (verdict SIGNOFF OPEN):
 
@@ -68,7 +68,7 @@ build/signoff/lipwmfront/spec/table.md (verdict SIGNOFF OPEN):
 | noise at pd with reset kT/C, 1 Hz to 100 kHz, estimated from .noise | at most 500 | 156.16 | uV | ff_1p32v_70c | 103.49 | 156.16 | met on the schematic |
 | worst difference of two channel codes at 10 nA from the model's | at most 2 | 1 | counts | tt | 0 | 1 | met |
 | mean vdda current at 1 nA on transistors | at most 1000 | 192.81 | nA | tt | 192.81 | 192.81 | met on the schematic |
-| model conversion time at 1 nA against the transistors | at most 3 | 0.32031 | % | tt | 0.27095 | 0.32031 | met |
+| model conversion time at 1 nA against the transistors | at most 3 | 0.32018 | % | tt | 0.27087 | 0.32018 | met |
 | code at 1 nA, that is 80 to 160 fC at 8 MHz | at least 640, at most 1280 | 980 | counts | tt | 980 | 980 | met on the schematic |
 | second code at 10 nA | at least 48, at most 200 | 88 | counts | ss_1p08v_0c | 88 | 113 | met on the schematic |
 | phase margin of the reset loop | at least 60 | 81.327 | deg | ss_1p08v_0c | 81.327 | 95.511 | met on the schematic |
@@ -81,7 +81,7 @@ build/signoff/lipwmfront/spec/table.md (verdict SIGNOFF OPEN):
 | as noise, to the lower bound | at most 300 | 156.16 | uV | ff_1p32v_70c | 103.49 | 156.16 | met on the schematic (stretch) |
 | g_m/I_D of the sensing transistor at I_RST over its value at I_INT | at least 0.85 | 0.87385 |  | ss_1p08v_0c | 0.87385 | 0.92013 | met on the schematic |
 | linearity from 100 pA to 10 nA over mismatch, mean plus three sigma | at most 5 | 3.2109 | % | ff_1p32v_70c, 3sigma of 40 samples | 2.5614 | 3.2109 | met on the schematic |
-| trip's 10 to 90 % rise at 100 pA | at most 10 | 16196 | ns | ff_1p32v_70c | 1104 | 16196 | missed on the schematic |
+| trip's 10 to 90 % rise, the worse of the 100 pA and 10 pA slopes | at most 10 | 56067 | ns | ff_1p32v_70c | 9580.5 | 56067 | missed on the schematic |
 | over-range flag of a conversion at 2 uA on transistors | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | under-range flag of the same conversion | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | mean vdda current over the 1 nA cycle on transistors, reset included | at most 250 | 217.33 | nA | ff_1p32v_70c | 189.14 | 217.33 | met on the schematic |
