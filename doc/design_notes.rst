@@ -335,7 +335,7 @@ on the extracted core. It then took about 12 minutes at tt, and linearity
 rose to 4.07, 4.41 and 3.15 % against 3.38, 3.40 and 2.92 % for the landed
 detector, because trip now waits for out1 to fall to about 0.25 V. The
 model's conversion deck timed the snap up to one step (0.3 us) early at
-100 pA. A version kept in commit cf2d908 stops a first run 2 mV above the
+100 pA. A version kept in commit 994eeb4 stops a first run 2 mV above the
 trip level, predicts both crossings from pd's slope, and forces steps of
 2.5 ns around each snap and of 100 ns through each boost. On the extracted
 core it fitted the delay with residuals of 8.8, 30.1 and 32.1 ns and the
