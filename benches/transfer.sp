@@ -11,7 +11,6 @@ vleak_sleep leak_sleep 0 0
 ileak_bias leak_ibias 0 50n
 xleak vdda vss leak_pd leak_ibias leak_rst leak_boost leak_sleep leak_trip lipwmfront
 
-
 .control
 set num_threads=1
 save v(pd) v(rst_sw) v(trip) v(ibias) v(xcore.xswitch.mid)

@@ -402,7 +402,8 @@ def generated(run, schematic, curve_path, histogram_path, switch_run, config, ou
               "The edge bench of the extracted run drives pd with a source from 3 mV above the level where out1 "
               "crosses mid-rail, falling at the slope of 100 pA and then of 10 pA on 1 pF, after a short reset. "
               "The charge is what lpw_core draws from vdda above its value where out1 leaves vdda, up to trip's "
-              "90 % point, and its peak is also given up to trip's 10 % point. The hysteresis comes from the bench's held copy, swept down and then up. "
+              "90 % point, and its peak is also given up to trip's 10 % point. The hysteresis comes from the "
+              "bench's held copy, swept down and then up. "
               "The clearing time is the channel bench's worst of its three conversions, from edge 1 to trip's "
               "last fall before edge 9 (0 where trip stayed low).", ""]
     lines += table(["figure"] + CORNERS, detector)
