@@ -58,6 +58,10 @@ let iavg_10n_na = -1e9*ivdda_10n
 let iavg_na = -1e9*ivdda
 print code_10n_first code_10n code_1n iavg_na iavg_10n_na
 
+* ten times the steady 10 nA code against the 1 nA code
+let code_linearity_pct = 100*(10*code_10n/code_1n - 1)
+print code_linearity_pct
+
 * trip's clearing after edge 1 (boost_sw falls) in each conversion, where the detector may fire
 * on vc's glitch after edge 0; the controller counts samples from edge 9 on
 let clear_times = vector(3)*0

@@ -5,7 +5,7 @@ FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 export DESIGN_NAME = lpw_control
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(abspath $(FLOW_DIR)/../rtl/lpw_control.sv)
+export VERILOG_FILES = $(abspath $(FLOW_DIR)/../rtl/lpw_control.sv) $(FLOW_DIR)/lpw_clock_gate.sv
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

@@ -1,7 +1,7 @@
 # lpw_control d_cosim build, run from the repository root
 
 COSIM_DIR := build/cosim
-COSIM_SOURCES := rtl/lpw_control.sv benches/cosim/lpw_control_cosim.sv
+COSIM_SOURCES := rtl/lpw_clock_gate.sv rtl/lpw_control.sv benches/cosim/lpw_control_cosim.sv
 
 .PHONY: rtl
 

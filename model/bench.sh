@@ -97,7 +97,7 @@ python3 "$ROOT/model/fit.py" "$work" "$corner_file" \
 # lpw_model with lpw_control in Icarus
 mkdir -p "$work/icarus"
 iverilog -g2012 -Wall -s model_bench_tb -o "$work/icarus/model_bench.vvp" \
-    "$ROOT/rtl/lpw_control.sv" "$ROOT/model/lpw_model.sv" "$ROOT/model/model_bench_tb.sv" \
+    "$ROOT/rtl/lpw_clock_gate.sv" "$ROOT/rtl/lpw_control.sv" "$ROOT/model/lpw_model.sv" "$ROOT/model/model_bench_tb.sv" \
     > "$work/icarus/build.log" 2>&1 || { cat "$work/icarus/build.log" >&2; fail "Icarus build failed"; }
 for light in 10n:10e-9 1n:1e-9; do
     (cd "$work/icarus" && vvp -n model_bench.vvp "+light=${light#*:}" "+model_corner=$corner_file" \

@@ -10,6 +10,7 @@ module lpw_model #(
 ) (
     input  logic rst_sw,
     input  logic boost_sw,
+    input  logic sleep,
     output logic trip
 );
 
@@ -181,6 +182,18 @@ module lpw_model #(
         conversions++;
     endtask
 
+    // asleep, the detector is held and pd is clamped near 0 V through the closed switch
+    always @(sleep) begin
+        if (sleep === 1'b1) begin
+            cross_at_ns = -1.0;
+            trip_at_ns = -1.0;
+            integrating = 0;
+            trip = 1'b0;
+        end else if (rst_sw === 1'b1) begin
+            trip = loaded && too_bright();
+        end
+    end
+
     // reset
     always @(posedge rst_sw) begin
         read_corner();
@@ -188,7 +201,7 @@ module lpw_model #(
         trip_at_ns = -1.0;
         integrating = 0;
         swing_lost = !boost_sw;
-        trip = too_bright();
+        trip = (sleep !== 1'b1) && too_bright();
     end
 
     // the I_RST legs off while the switch is closed drop the reset level by the swing
@@ -219,7 +232,7 @@ module lpw_model #(
     always @(light_a) begin
         if (loaded) begin
             if (rst_sw === 1'b1) begin
-                trip = too_bright();
+                trip = (sleep !== 1'b1) && too_bright();
             end else if (integrating && !crossed) begin
                 drop_v += rate_v_per_ns * ($realtime - anchor_ns);
                 anchor_ns = $realtime;

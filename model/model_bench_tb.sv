@@ -14,17 +14,19 @@ module model_bench_tb;
     logic        timeout;
     logic        overrange;
     logic        pw;
+    logic        sleep;
+    logic        clk_req;
 
     real light;
     int  count;
 
     lpw_control control (
         .clk(clk), .rst_n(rst_n), .start(start), .trip(trip),
-        .rst_sw(rst_sw), .boost_sw(boost_sw), .code(code),
-        .valid(valid), .timeout(timeout), .overrange(overrange), .pw(pw)
+        .rst_sw(rst_sw), .boost_sw(boost_sw), .sleep(sleep), .code(code),
+        .valid(valid), .timeout(timeout), .overrange(overrange), .pw(pw), .clk_req(clk_req)
     );
 
-    lpw_model model (.rst_sw(rst_sw), .boost_sw(boost_sw), .trip(trip));
+    lpw_model model (.rst_sw(rst_sw), .boost_sw(boost_sw), .sleep(sleep), .trip(trip));
 
     // 8 MHz, rising edges at 1 ns + k*125 ns as in the channel bench
     initial begin

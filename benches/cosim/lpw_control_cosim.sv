@@ -3,10 +3,10 @@
 // d_cosim wrapper for lpw_control. d_cosim connects bits by position and takes
 // each vector MSB first, so the bracketed lists of the instance line read in the
 // same order as these concatenations:
-// inputs [clk rst_n start trip], outputs [rst_sw boost_sw sleep valid timeout overrange pw code15 .. code0]
+// inputs [clk rst_n start trip], outputs [rst_sw boost_sw sleep valid timeout overrange pw clk_req code15 .. code0]
 module lpw_control_cosim (
     input  wire [3:0]  inputs,
-    output wire [22:0] outputs
+    output wire [23:0] outputs
 );
 
     wire        clk;
@@ -21,14 +21,15 @@ module lpw_control_cosim (
     wire        timeout;
     wire        overrange;
     wire        pw;
+    wire        clk_req;
 
     assign {clk, rst_n, start, trip} = inputs;
-    assign outputs = {rst_sw, boost_sw, sleep, valid, timeout, overrange, pw, code};
+    assign outputs = {rst_sw, boost_sw, sleep, valid, timeout, overrange, pw, clk_req, code};
 
     lpw_control control (
         .clk(clk), .rst_n(rst_n), .start(start), .trip(trip),
         .rst_sw(rst_sw), .boost_sw(boost_sw), .sleep(sleep), .code(code),
-        .valid(valid), .timeout(timeout), .overrange(overrange), .pw(pw)
+        .valid(valid), .timeout(timeout), .overrange(overrange), .pw(pw), .clk_req(clk_req)
     );
 
 endmodule

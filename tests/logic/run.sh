@@ -7,7 +7,7 @@ run_dir="${SIGNOFF_DIR:-${root}/build/logic}"
 mkdir -p "${run_dir}"
 run_dir="$(cd "${run_dir}" && pwd)"
 
-sources=("${root}/rtl/lpw_control.sv" "${root}/model/lpw_model.sv" "${root}/tests/logic/tb_logic.sv")
+sources=("${root}/rtl/lpw_clock_gate.sv" "${root}/rtl/lpw_control.sv" "${root}/model/lpw_model.sv" "${root}/tests/logic/tb_logic.sv")
 corner="${root}/model/corners/tt.params"
 
 for file in "${sources[@]}" "${corner}"; do

@@ -58,7 +58,7 @@ module tb_logic;
         .valid(valid), .timeout(timeout), .overrange(overrange), .pw(pw)
     );
 
-    lpw_model model (.rst_sw(rst_sw), .boost_sw(boost_sw), .trip(model_trip));
+    lpw_model model (.rst_sw(rst_sw), .boost_sw(boost_sw), .sleep(sleep), .trip(model_trip));
 
     // Unknown outputs, from the first assertion of rst_n to the end
     // Icarus reports $isunknown as true for any operand wider than 32 bits,

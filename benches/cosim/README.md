@@ -9,7 +9,7 @@ Bit order
 | vector | bits in d_cosim order |
 |---|---|
 | input | clk rst_n start trip |
-| output | rst_sw boost_sw sleep valid timeout overrange pw code15 ... code0 |
+| output | rst_sw boost_sw sleep valid timeout overrange pw clk_req code15 ... code0 |
 
 Instance lines
 --------------
