@@ -32,7 +32,7 @@ photocurrent discharges pd, and once pd has fallen by n·UT·ln(33), about
 detector trips. The swing is set by a ratio of currents, so the threshold of
 the sensing transistor and the absolute gain of the mirror cancel, and the
 conversion time is the trip charge (about 120 fC) over the diode current. At
-1 nA a conversion takes about 120 us, so the code is about 970.
+1 nA a conversion takes about 120 us, so the code is about 967.
 
 The order of the two control edges matters. The switch opens first, and the
 I_RST legs turn off one clock (125 ns) later. If the current dropped first, pd
@@ -115,11 +115,17 @@ Ports
    * - code[15:0]
      - lpw_control
      - output
-     - count of the last conversion
+     - count of the last conversion, held from valid until the next
+       conversion's edge 0, and the running count while pw is high
    * - valid
      - lpw_control
      - output
-     - one-clock strobe when code is loaded
+     - one-clock strobe when the count stops
+   * - clk_req
+     - lpw_control
+     - output
+     - high from the rise of start until the clock after valid; the system
+       may stop clk while it is low
    * - timeout
      - lpw_control
      - output
@@ -157,39 +163,48 @@ Edges are counted from the clock edge at which rst_sw falls (edge 0).
    * - boost window, boost_sw high
      - 40 clocks before edge 0 (BOOST_CYCLES)
      - 5 us
-   * - rst_sw falls, count starts at 0, pw rises
+   * - rst_sw falls, count cleared, pw rises
      - 0
      - 0
    * - boost_sw falls
      - 1
      - 125 ns
+   * - count advances, from 1
+     - 3 and every edge after
+     - 375 ns
    * - first synchronised trip sample that is used
      - 9
      - 1.125 us
    * - capture armed
      - after two low samples in a row
      -
-   * - capture: code loaded, valid for one clock, pw falls, reset begins
+   * - capture: count stops, valid for one clock, pw falls, reset begins
      - first high sample after arming
      - Δt plus 1 to 2 clocks
-   * - over-range: code loaded with overrange set
+   * - over-range: count stops at 7 or 8 with overrange set
      - second high sample in a row before arming
      - 1.25 us or later
-   * - timeout: code 65,535 with timeout set
-     - 65,535
+   * - timeout: count stops at 65,535 with timeout set
+     - 65,537
      - 8.19 ms
 
-trip passes a two-flop synchroniser, so the code exceeds Δt × 8 MHz by
-between 1 and 2 counts, where Δt runs from the fall of rst_sw to the rise of
-trip. Samples before edge 9 are ignored because vc glitches between edges 0
-and 1 and the synchroniser still holds values from the reset. After arming,
+trip passes a two-flop synchroniser, which takes one to two clocks to pass
+the rise on. The count therefore starts two clocks after edge 0, so that
+code = floor(Δt × 8 MHz), where Δt runs from the fall of rst_sw to the rise
+of trip. For a trip 120.9 us after edge 0 the code is 967. Samples before
+edge 9 are ignored because vc glitches between edges 0 and 1 and the
+synchroniser still holds values from the reset. After arming,
 the first high sample is the capture, so a glitch on trip at that time ends
 the conversion early. rst_n puts the channel to sleep at once (sleep and
 rst_sw high, boost_sw low).
 
-clk must run from the rise of start until the result is out. A clock that
-stops during a conversion does not stop the photocurrent, so the count comes
-out short and still looks plausible. In the same way, rst_n must hold until
+clk must run from the rise of start until the result is out, which clk_req
+tells the system. clk_req rises with start, without a clock, and falls one
+clock after valid when start is low by then. While clk_req is low the
+controller is asleep and clk may stop. With start held high conversions
+follow one another and clk_req stays high. A clock that stops during a
+conversion does not stop the photocurrent, so the count comes out short and
+still looks plausible. In the same way, rst_n must hold until
 vdda and the reference current have settled, because a conversion started on
 an unsettled mirror gives a plausible but wrong code.
 

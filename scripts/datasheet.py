@@ -297,6 +297,8 @@ POWER_FIGURES = [("sleep", "sleep_dark_na", "asleep, dark (nA)"),
                  ("channel", "iavg_na", "mean current, continuous at 1 nA (nA)"),
                  ("channel", "iavg_10n_na", "mean current, continuous at 10 nA (nA)")]
 ENERGY_CURRENTS = [100e-12, 316e-12, 1e-9, 3.16e-9, 10e-9]
+CONTROLLER_ENERGIES = [(100e-12, "controller_energy_100p_pj"), (1e-9, "controller_energy_pj"),
+                       (10e-9, "controller_energy_10n_pj")]
 
 
 def config_tables(config, key):
@@ -445,6 +447,26 @@ def generated(run, schematic, curve_path, histogram_path, switch_run, config, ou
               "conversion after a wake adds the wake's charge, given above at 1 nA.", ""]
     lines += table(["I (nA)"] + CORNERS, energy_rows)
 
+    # controller and the whole conversion from a wake
+    wake_charge = 1e-12 * bench_figure(run, "sleep", "tt", "wake_charge_pc")
+    wake_energies = energies_from_wake([energy for energy in energies["tt"]], ENERGY_CURRENTS,
+                                       1e12 * supplies["tt"] * wake_charge,
+                                       [current for current, _ in CONTROLLER_ENERGIES])
+    leakage = bench_figure(run, "flow", "tt", "controller_leakage_nw")
+    whole_rows = []
+    for (current, name), analog in zip(CONTROLLER_ENERGIES, wake_energies):
+        controller = bench_figure(run, "flow", "tt", name)
+        whole_rows.append([number(1e9 * current, 3), number(analog, 3), number(controller, 3),
+                           number(analog + controller, 3)])
+    lines += ["Energy of a conversion from a wake at typical, in pJ: one wake, reset and conversion, the "
+              "analog channel from vdda (tt) and lpw_control from vddd (typical library), as a patch that "
+              "sleeps between readings spends it. The controller's figures come from the flow bench, which "
+              "simulates the routed netlist of lpw_control with the model at tt on its trip input, from the "
+              "rise of start to the fall of clk_req, and reads the activity into OpenSTA's report_power. "
+              "The analog figures are the table above plus what the sleep bench's wake adds at 1 nA. "
+              f"lpw_control leaks {number(leakage, 3)} nW at the typical library.", ""]
+    lines += table(["I (nA)", "analog", "lpw_control", "sum"], whole_rows)
+
     # bright light
     bright = [[corner] + [number(bench_figure(run, "bright", corner, name))
                           for name in ("overrange", "timeout", "code_bright")] for corner in CORNERS]
@@ -482,6 +504,25 @@ def conversion_energy_pj(cycles, charge, vdd, currents):
         length = length_a + charge * (1 / current - 1 / light_a)
         energies.append(1e12 * vdd * (offset + slope * length))
     return energies
+
+
+def energies_from_wake(cycle_energies, currents, wake_energy_1n, wanted):
+    """Analog energy of a wake, reset and conversion at each wanted current, in pJ.
+
+    cycle_energies are the continuous cycles at currents (which hold 1 nA and each wanted current),
+    and wake_energy_1n is a wake, reset and conversion at 1 nA. The wake adds the same energy at
+    every light, so each wanted current gets its cycle plus that difference at 1 nA.
+    """
+    if len(cycle_energies) != len(currents):
+        raise RunError("one cycle energy a current is needed")
+    by_current = dict(zip(currents, cycle_energies))
+    if 1e-9 not in by_current or any(current not in by_current for current in wanted):
+        raise RunError("the cycle energies miss 1 nA or a wanted current")
+    added = wake_energy_1n - by_current[1e-9]
+    if wake_energy_1n <= 0 or added < 0:
+        raise RunError(f"a wake at 1 nA ({wake_energy_1n:.4g} pJ) must cost more than a cycle "
+                       f"({by_current[1e-9]:.4g} pJ)")
+    return [by_current[current] + added for current in wanted]
 
 
 def conversion_shot_noise_uv(charge, capacitance):

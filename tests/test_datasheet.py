@@ -166,3 +166,19 @@ def test_conversion_energy_rejects_bad_cycles():
         datasheet.conversion_energy_pj([cycle, cycle], 120e-15, 1.2, [1e-9])
     with pytest.raises(datasheet.RunError, match="positive"):
         datasheet.conversion_energy_pj([cycle, (10e-9, -1e-6, 5e-7)], 120e-15, 1.2, [1e-9])
+
+
+def test_energy_from_wake_adds_the_wake_once():
+    currents = [100e-12, 1e-9, 10e-9]
+    energies = datasheet.energies_from_wake([900.0, 200.0, 120.0], currents, 260.0, [10e-9, 100e-12])
+    assert energies == pytest.approx([180.0, 960.0])
+
+
+def test_energy_from_wake_rejects_bad_input():
+    currents = [100e-12, 1e-9]
+    with pytest.raises(datasheet.RunError):
+        datasheet.energies_from_wake([900.0, 200.0], currents, 150.0, [1e-9])
+    with pytest.raises(datasheet.RunError):
+        datasheet.energies_from_wake([900.0, 200.0], currents, 260.0, [10e-9])
+    with pytest.raises(datasheet.RunError):
+        datasheet.energies_from_wake([900.0], currents, 260.0, [1e-9])
