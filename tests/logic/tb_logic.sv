@@ -9,8 +9,10 @@ module tb_logic;
     localparam int WAKE_CYCLES = 160;
     localparam int COUNT_MAX = 65535;
     localparam realtime TIME_TOLERANCE = 0.01;
-    localparam real COUNT_TOLERANCE = 1.0e-4;
+    localparam realtime EDGE_MARGIN = 0.005;
     localparam real SCRIPTED_LIGHT = 5.0e-12;
+    localparam real DARK_LIGHT = 5.0e-12;
+    localparam real BRIGHT_LIGHT = 5.0e-6;
 
     int checks = 0;
     int failures = 0;
@@ -28,10 +30,55 @@ module tb_logic;
         return (a - b < TIME_TOLERANCE) && (b - a < TIME_TOLERANCE);
     endfunction
 
-    // Clock and controls
-    logic clk = 1'b0;
-    always #(PERIOD / 2) clk = ~clk;
+    // Cases
+    string case_name = "";
+    int    case_checks = 0;
+    int    case_failures = 0;
 
+    task automatic end_case();
+        if (case_name.len() == 0) return;
+        if (checks == case_checks) begin
+            failures++;
+            $display("FAIL at %0t: %s: the case made no checks", $realtime, case_name);
+        end
+        $display("case %s: %0d checks, %0d failed", case_name, checks - case_checks, failures - case_failures);
+        case_name = "";
+    endtask
+
+    task automatic begin_case(input string name);
+        end_case();
+        case_name = name;
+        case_checks = checks;
+        case_failures = failures;
+    endtask
+
+    // Clock, stopped by a latch gate while clk_req is low, as the system may do
+    logic ref_clk = 1'b0;
+    always #(PERIOD / 2) ref_clk = ~ref_clk;
+
+    logic clk_req;
+    bit   clock_free = 1'b0;
+    logic clock_enable;
+
+    always_latch begin
+        if (!ref_clk) clock_enable = clk_req || clock_free;
+    end
+
+    wire clk = ref_clk && clock_enable;
+
+    // The model's trip count is taken at each clock edge, ahead of the switch edges that
+    // the edge sets off, so a trip that rst_sw's fall itself reports belongs to that conversion.
+    int      clock_edges = 0;
+    realtime clock_edge_time = -1.0;
+    int      trips_at_edge = 0;
+
+    always @(posedge clk) begin
+        clock_edges++;
+        clock_edge_time = $realtime;
+        trips_at_edge = model.conversions;
+    end
+
+    // Controls
     logic rst_n;
     logic start = 1'b0;
 
@@ -55,7 +102,7 @@ module tb_logic;
     ) control (
         .clk(clk), .rst_n(rst_n), .start(start), .trip(trip),
         .rst_sw(rst_sw), .boost_sw(boost_sw), .sleep(sleep), .code(code),
-        .valid(valid), .timeout(timeout), .overrange(overrange), .pw(pw)
+        .valid(valid), .timeout(timeout), .overrange(overrange), .pw(pw), .clk_req(clk_req)
     );
 
     lpw_model model (.rst_sw(rst_sw), .boost_sw(boost_sw), .sleep(sleep), .trip(model_trip));
@@ -64,14 +111,14 @@ module tb_logic;
     // Icarus reports $isunknown as true for any operand wider than 32 bits,
     // so the XOR reduction is compared with x instead.
     bit  watch_unknown = 1'b0;
-    wire [22:0] outputs = {rst_sw, boost_sw, sleep, code, valid, timeout, overrange, pw};
+    wire [23:0] outputs = {rst_sw, boost_sw, sleep, code, valid, timeout, overrange, pw, clk_req};
 
-    always @(outputs or negedge clk) begin
+    always @(outputs or negedge ref_clk) begin
         if (watch_unknown && (^outputs) === 1'bx) begin
             unknown_outputs++;
             if (unknown_outputs <= 10)
-                $display("UNKNOWN at %0t: rst_sw boost_sw sleep code valid timeout overrange pw %b %b %b %b %b %b %b %b",
-                         $realtime, rst_sw, boost_sw, sleep, code, valid, timeout, overrange, pw);
+                $display("UNKNOWN at %0t: rst_sw boost_sw sleep code valid timeout overrange pw clk_req %b %b %b %b %b %b %b %b %b",
+                         $realtime, rst_sw, boost_sw, sleep, code, valid, timeout, overrange, pw, clk_req);
         end
     end
 
@@ -149,30 +196,65 @@ module tb_logic;
                   $sformatf("asleep with rst_sw %b and boost_sw %b", rst_sw, boost_sw));
     end
 
+    // clk_req is high while start is, while the channel is awake and while a result is out
+    realtime clk_req_fall = -1.0;
+
+    always @(negedge clk_req) clk_req_fall = $realtime;
+
+    always @(start or sleep or valid or clk_req) begin
+        #0.001;
+        if (watch_unknown)
+            check(clk_req === (start || !sleep || valid),
+                  $sformatf("clk_req %b with start %b, sleep %b and valid %b", clk_req, start, sleep, valid));
+    end
+
     // Event times
     realtime pw_rise = -1.0;
     realtime pw_fall = -1.0;
     realtime valid_time = -1.0;
+    realtime trip_rise = -1.0;
     int      results = 0;
 
     always @(posedge pw) pw_rise = $realtime;
     always @(negedge pw) pw_fall = $realtime;
+    always @(posedge model_trip) trip_rise = $realtime;
 
     always @(posedge valid) begin
         valid_time = $realtime;
         results++;
     end
 
+    // The stopped counter holds a result until the next edge 0 clears it
+    bit          hold_armed = 1'b0;
+    logic [15:0] held_code;
+    int          held_changes;
+    int          code_changes = 0;
+    realtime     code_change_time = -1.0;
+
+    always @(code) begin
+        if ($realtime != code_change_time) code_changes++;
+        code_change_time = $realtime;
+    end
+
+    always @(negedge rst_n) hold_armed = 1'b0;
+
     // One conversion
+    // edge0 is the clock edge at which rst_sw falls, and bench_delay how much later it falls.
     realtime edge0;
+    realtime bench_delay;
+    int      edge0_edges;
     int      trips_before;
     int      results_before;
 
     task automatic await_edge0(input bit full_reset, input string name);
         @(negedge rst_sw);
-        edge0 = $realtime;
-        trips_before = model.conversions;
+        edge0 = clock_edge_time;
+        bench_delay = $realtime - edge0;
+        edge0_edges = clock_edges;
+        trips_before = trips_at_edge;
         results_before = results;
+        check(bench_delay >= 0.0 && bench_delay < 1.0,
+              $sformatf("%s: rst_sw fell %0t after its clock edge", name, bench_delay));
         if (full_reset)
             check(near(edge0 - rst_sw_rise, RESET_CYCLES * PERIOD),
                   $sformatf("%s: reset lasted %0t", name, edge0 - rst_sw_rise));
@@ -181,47 +263,104 @@ module tb_logic;
                   $sformatf("%s: edge 0 %0t after the wake began", name, edge0 - sleep_fall));
         #0.001;
         check(pw === 1'b1 && near(pw_rise, edge0), {name, ": pw rises at edge 0"});
+        check(code === 16'd0, $sformatf("%s: code %0d at edge 0, expected 0", name, code));
+        if (hold_armed)
+            check(code_changes == held_changes + (held_code != 16'd0 ? 1 : 0),
+                  $sformatf("%s: code changed %0d times from the last result (code %0d) to edge 0, expected once at edge 0",
+                            name, code_changes - held_changes, held_code));
+        hold_armed = 1'b0;
     endtask
 
-    // A result appears exactly code + 1 clocks after edge 0, because the finish
-    // is registered at the edge whose count goes into code.
+    // The count runs from edge 2, so a conversion that ends at edge k shows code k - 3,
+    // whether it ends in a capture, over-range or a timeout.
     task automatic await_result(input string name);
         logic [15:0] result;
 
         @(posedge valid);
         #1;
         result = code;
-        check(near(valid_time - edge0, (result + 1) * PERIOD),
-              $sformatf("%s: code %0d at %0t after edge 0", name, result, valid_time - edge0));
+        check(near(valid_time - edge0, (result + 3) * PERIOD) && clock_edges - edge0_edges == result + 3,
+              $sformatf("%s: code %0d at %0t and %0d clock edges after edge 0",
+                        name, result, valid_time - edge0, clock_edges - edge0_edges));
         check(pw === 1'b0 && near(pw_fall, valid_time), {name, ": pw falls with valid"});
         if (start)
             check(rst_sw === 1'b1 && boost_sw === 1'b0 && sleep === 1'b0, {name, ": reset follows the result"});
         else
             check(rst_sw === 1'b1 && boost_sw === 1'b0 && sleep === 1'b1 && near(sleep_rise, valid_time),
                   {name, ": asleep from the result on, with start low"});
+        check(clk_req === 1'b1, {name, ": clk_req high while the result is out"});
 
         @(posedge clk);
         #1;
         check(valid === 1'b0, {name, ": valid lasts one clock"});
         check(code === result, {name, ": code held"});
+        if (start)
+            check(clk_req === 1'b1, {name, ": clk_req stays high into the next reset"});
+        else
+            check(clk_req === 1'b0 && near(clk_req_fall, $realtime - 1.0), {name, ": clk_req falls with valid"});
+        held_code = result;
+        held_changes = code_changes;
+        hold_armed = 1'b1;
     endtask
 
-    // The trip sampled first at edge m reaches trip_sync for the sample at edge m + 2,
-    // which loads the count m + 1, so code = ceil(delta_t / PERIOD) + 1. The code
-    // therefore exceeds delta_t * 8 MHz by more than 1 and at most 2 counts. A trip
-    // that lands on an edge can fall at either end.
-    task automatic check_code(input string name);
-        real counts;
-        real excess;
+    // A trip t after edge 0 is first sampled high at edge m = ceil(t / PERIOD). Once the capture
+    // is armed, it ends the conversion at edge m + 2 with code m - 1, which is floor(t / PERIOD).
+    // Before that, m <= 7 ends as over-range at edge 10 and m = 8 at edge 11, and m > 65,536
+    // ends as a timeout at edge 65,538.
+    task automatic trip_outcome(input realtime t, output int result, output bit bright, output bit late);
+        int first;
 
-        counts = model.delta_t_ns / PERIOD;
-        excess = code - counts;
+        if (t <= 0.0)                             first = 0;
+        else if (t > (COUNT_MAX + 2) * PERIOD)    first = COUNT_MAX + 2;
+        else                                      first = int'($ceil(t / PERIOD));
+        bright = first <= 8;
+        late = first > COUNT_MAX + 1;
+        if (first <= 7)   result = 7;
+        else if (bright)  result = 8;
+        else if (late)    result = COUNT_MAX;
+        else              result = first - 1;
+    endtask
+
+    // A trip within EDGE_MARGIN of a sample edge may be taken at that edge or the next, because
+    // the bench's 1 ps steps can put both in one time step, so either outcome passes there.
+    task automatic check_outcome(input realtime t, input string name);
+        int    early_code;
+        int    late_code;
+        bit    early_bright;
+        bit    late_bright;
+        bit    early_timeout;
+        bit    late_timeout;
+        bit    ok;
+        string expected;
+
+        trip_outcome(t - EDGE_MARGIN, early_code, early_bright, early_timeout);
+        trip_outcome(t + EDGE_MARGIN, late_code, late_bright, late_timeout);
+        ok = (code === 16'(early_code) && overrange === early_bright && timeout === early_timeout)
+          || (code === 16'(late_code) && overrange === late_bright && timeout === late_timeout);
+        expected = $sformatf("code %0d overrange %b timeout %b", early_code, early_bright, early_timeout);
+        if (early_code != late_code || early_bright != late_bright)
+            expected = {expected, $sformatf(" or code %0d overrange %b timeout %b", late_code, late_bright, late_timeout)};
+        check(ok, $sformatf("%s: code %0d overrange %b timeout %b for a trip %0.3f ns after edge 0, expected %s",
+                            name, code, overrange, timeout, t, expected));
+    endtask
+
+    // Outcome against the model's own delta_t, and the latency from trip to valid
+    task automatic check_code(input string name);
+        realtime trip_time;
+        realtime latency;
+
+        trip_time = model.delta_t_ns + bench_delay;
         check(model.conversions == trips_before + 1, {name, ": the model tripped once"});
-        check(excess >= 1.0 - COUNT_TOLERANCE && excess <= 2.0 + COUNT_TOLERANCE,
-              $sformatf("%s: code %0d for delta_t %0.3f ns (%0.4f counts)",
-                        name, code, model.delta_t_ns, counts));
-        check(timeout === 1'b0 && overrange === 1'b0,
-              $sformatf("%s: flags clear (timeout %b, overrange %b)", name, timeout, overrange));
+        if (model.delta_t_ns > 0.0)
+            check(near(trip_rise - edge0, trip_time),
+                  $sformatf("%s: trip rose %0t after edge 0, the model's delta_t is %0.3f ns",
+                            name, trip_rise - edge0, model.delta_t_ns));
+        check_outcome(trip_time, name);
+        if (overrange === 1'b0 && timeout === 1'b0) begin
+            latency = valid_time - edge0 - trip_time;
+            check(latency >= 2.0 * PERIOD - EDGE_MARGIN && latency <= 3.0 * PERIOD + EDGE_MARGIN,
+                  $sformatf("%s: valid %0t after trip, expected two to three clocks", name, latency));
+        end
     endtask
 
     task automatic check_result(input int expected, input bit expected_overrange, input string name);
@@ -231,32 +370,18 @@ module tb_logic;
     endtask
 
     task automatic check_dark(input string name);
-        check(code === 16'(COUNT_MAX) && timeout === 1'b1 && overrange === 1'b0,
-              $sformatf("%s: code %0d timeout %b overrange %b", name, code, timeout, overrange));
-        check(near(valid_time - edge0, (COUNT_MAX + 1) * PERIOD),
-              $sformatf("%s: timeout %0t after edge 0", name, valid_time - edge0));
         check(model.conversions == trips_before, {name, ": the model never tripped"});
+        check_outcome((COUNT_MAX + 10) * PERIOD, name);
+        check(near(valid_time - edge0, (COUNT_MAX + 3) * PERIOD),
+              $sformatf("%s: timeout %0t after edge 0", name, valid_time - edge0));
     endtask
 
-    // Light is changed only in reset, so every conversion sees one level
+    // Light is changed only in reset or asleep, so every conversion sees one level
     task automatic convert(input real light, input string name);
         model.light_a = light;
         await_edge0(1'b1, name);
         await_result(name);
         check_code(name);
-    endtask
-
-    // Samples taken before edge 9 are ignored, two low ones arm the capture,
-    // two high ones before arming end the conversion as over-range.
-    // Over-range light first sampled high at edge m < 9 therefore ends at
-    // edge 10 with code 9 when m <= 7, and at edge 11 with code 10 when m = 8.
-    task automatic check_bright(input string name);
-        int first_edge;
-
-        first_edge = int'($ceil(model.delta_t_ns / PERIOD));
-        check(first_edge <= 8, $sformatf("%s: trip at %0.1f ns falls before edge 9",
-                                          name, model.delta_t_ns));
-        check_result(first_edge <= 7 ? 9 : 10, 1'b1, name);
     endtask
 
     // Bench pulses on trip, timed from edge 0
@@ -310,25 +435,65 @@ module tb_logic;
         -> scripted_armed;
         await_result(name);
         check(valid_time > edge0 + delay, {name, ": no capture before the trip"});
+        check(model.conversions == trips_before, {name, ": the model never tripped"});
+        check_outcome(delay, name);
     endtask
 
+    // start comes from the clock's own domain, so it changes on the free clock's falling edge
     task automatic set_start(input logic level);
-        @(negedge clk);
+        @(negedge ref_clk);
         start = level;
+    endtask
+
+    task automatic expect_stopped(input realtime duration, input string name);
+        int edges;
+
+        edges = clock_edges;
+        check(clk_req === 1'b0, $sformatf("%s: clk_req %b", name, clk_req));
+        #(duration);
+        check(clk_req === 1'b0 && clock_edges == edges,
+              $sformatf("%s: %0d clock edges in %0t with clk_req %b", name, clock_edges - edges, duration, clk_req));
+    endtask
+
+    // From sleep, start raised and the conversion awaited to its edge 0. The wake begins
+    // sync_clocks late when the reset synchroniser has not yet seen a clock since rst_n.
+    task automatic start_from_sleep(input int sync_clocks, input string name);
+        realtime started;
+
+        check(sleep === 1'b1 && rst_sw === 1'b1 && boost_sw === 1'b0 && pw === 1'b0, {name, ": asleep before start"});
+        set_start(1'b1);
+        started = $realtime;
+        @(posedge clk);
+        check(near($realtime - started, PERIOD / 2), {name, ": the clock runs from the first edge after start"});
+        #((sync_clocks + WAKE_CYCLES - 0.5) * PERIOD);
+        check(sleep === 1'b0 && near(sleep_fall - started, (0.5 + sync_clocks) * PERIOD),
+              $sformatf("%s: the wake began %0t after start", name, sleep_fall - started));
+        check(rst_sw === 1'b1 && boost_sw === 1'b0 && pw === 1'b0,
+              $sformatf("%s: half a clock before the end of the wake, rst_sw %b boost_sw %b pw %b",
+                        name, rst_sw, boost_sw, pw));
+        await_edge0(1'b0, name);
+        check(near(edge0 - started, (0.5 + sync_clocks + WAKE_CYCLES + RESET_CYCLES) * PERIOD),
+              $sformatf("%s: edge 0 %0t after start", name, edge0 - started));
     endtask
 
     real     lights [14] = '{100e-12, 150e-12, 237e-12, 316e-12, 562e-12, 1e-9, 1.5e-9,
                              2.37e-9, 3.16e-9, 5.62e-9, 7.5e-9, 10e-9, 3.16e-9, 316e-12};
-    realtime delays [8] = '{20037.0, 2001.0, 2030.0, 2062.5, 2100.0, 2124.0, 1300.0, 1010.0};
+    real     latency_lights [5] = '{100e-12, 316e-12, 1e-9, 3.16e-9, 10e-9};
+    realtime delays [17] = '{20037.0, 2001.0, 2030.0, 2062.5, 2100.0, 2124.0, 2125.0, 1300.0, 1126.0,
+                             1010.0, 1000.0, 990.0, 880.0, 875.0, 870.0, 500.0, 10.0};
     realtime release_time;
     realtime stop_time;
     realtime restart_time;
+    int      wrong;
+    int      edges_before;
+    logic [15:0] result;
 
     initial begin
         $timeformat(-9, 3, " ns", 0);
         model.light_a = 1e-9;
 
         // Power-up with rst_n asserted
+        begin_case("power-up");
         #20.0;
         rst_n = 1'b0;
         #0.001;
@@ -339,32 +504,55 @@ module tb_logic;
         #(5.0 * PERIOD);
         check(sleep === 1'b1 && rst_sw === 1'b1 && boost_sw === 1'b0 && pw === 1'b0, "power-up: sleep holds");
         rst_n = 1'b1;
-        #(10.0 * PERIOD);
-        check(sleep === 1'b1 && rst_sw === 1'b1 && boost_sw === 1'b0 && pw === 1'b0,
-              "power-up: asleep after rst_n while start is low");
+        expect_stopped(10.0 * PERIOD, "power-up");
+        check(sleep === 1'b1 && rst_sw === 1'b1 && boost_sw === 1'b0 && pw === 1'b0 && clock_edges == 0,
+              "power-up: asleep after rst_n while start is low, and no clock yet");
 
-        // Back-to-back conversions over the range, the first one from the wake after power-up
+        // The reset synchroniser has had no clock since rst_n, so the wake begins two clocks late
+        begin_case("first conversion from a stopped clock after power-up");
         model.light_a = 1e-9;
-        set_start(1'b1);
-        restart_time = $realtime;
-        await_edge0(1'b0, "first after power-up");
-        check(near(sleep_fall - restart_time, PERIOD / 2) &&
-              near(edge0 - restart_time, PERIOD / 2 + (WAKE_CYCLES + RESET_CYCLES) * PERIOD),
-              $sformatf("power-up: edge 0 %0t after start", edge0 - restart_time));
+        start_from_sleep(2, "first after power-up");
         await_result("first after power-up");
         check_code("first after power-up");
+
+        begin_case("back-to-back conversions over the range");
         foreach (lights[i])
             convert(lights[i], $sformatf("%0.3g A", lights[i]));
 
-        // Dark, then a normal conversion that keeps the flag until its own result
-        model.light_a = 10e-12;
-        await_edge0(1'b1, "dark 10 pA");
-        await_result("dark 10 pA");
-        check_dark("dark 10 pA");
+        begin_case("code latency against the model's delta_t");
+        foreach (latency_lights[i])
+            convert(latency_lights[i], $sformatf("latency at %0.3g A", latency_lights[i]));
+
+        // The counter stays at the last code through the reset, restarts from zero at edge 0
+        // and counts from edge 2, with its upper bits on the carry of the lower ones
+        begin_case("code held by the stopped counter until edge 0");
+        model.light_a = 1e-9;
+        #(RESET_CYCLES * PERIOD / 2);
+        check(rst_sw === 1'b1 && code === held_code, $sformatf("mid-reset: code %0d, expected %0d", code, held_code));
+        await_edge0(1'b1, "count from edge 0");
+        wrong = 0;
+        for (int edge_number = 1; edge_number <= 260; edge_number++) begin
+            @(posedge clk);
+            #0.001;
+            if (code !== 16'(edge_number < 2 ? 0 : edge_number - 2)) begin
+                wrong++;
+                if (wrong <= 3) $display("count from edge 0: code %0d after edge %0d", code, edge_number);
+            end
+        end
+        check(wrong == 0, $sformatf("count from edge 0: %0d of 260 edges off the count k - 2 after edge k", wrong));
+        await_result("count from edge 0");
+        check_code("count from edge 0");
+
+        // Dark, then a normal conversion that keeps the flags until its own result
+        begin_case("dark (timeout)");
+        model.light_a = DARK_LIGHT;
+        await_edge0(1'b1, "dark 5 pA");
+        await_result("dark 5 pA");
+        check_dark("dark 5 pA");
         model.light_a = 1e-9;
         await_edge0(1'b1, "1 nA after dark");
         #(20000.0);
-        check(timeout === 1'b1 && code === 16'(COUNT_MAX) && overrange === 1'b0,
+        check(timeout === 1'b1 && overrange === 1'b0,
               "1 nA after dark: flags of the dark result held during the conversion");
         await_result("1 nA after dark");
         check_code("1 nA after dark");
@@ -375,51 +563,42 @@ module tb_logic;
         check_dark("dark 2 pA");
         convert(316e-12, "316 pA after dark");
 
-        // Over-range above I_RST, then a normal conversion
-        model.light_a = 2e-6;
-        await_edge0(1'b1, "2 uA");
-        check(model_trip === 1'b1, "2 uA: trip high from edge 0");
-        await_result("2 uA");
-        check_result(9, 1'b1, "2 uA");
+        // Over-range above I_RST: trip is high from edge 0 at any fit of the model
+        begin_case("over-range above I_RST");
+        model.light_a = BRIGHT_LIGHT;
+        await_edge0(1'b1, "5 uA");
+        check(model_trip === 1'b1, "5 uA: trip high from edge 0");
+        await_result("5 uA");
+        check_result(7, 1'b1, "5 uA");
+        check_code("5 uA");
         model.light_a = 1e-9;
-        await_edge0(1'b1, "1 nA after 2 uA");
+        await_edge0(1'b1, "1 nA after 5 uA");
         #(20000.0);
-        check(overrange === 1'b1 && code === 16'd9 && timeout === 1'b0,
-              "1 nA after 2 uA: flags of the over-range result held during the conversion");
-        await_result("1 nA after 2 uA");
-        check_code("1 nA after 2 uA");
+        check(overrange === 1'b1 && timeout === 1'b0,
+              "1 nA after 5 uA: flags of the over-range result held during the conversion");
+        await_result("1 nA after 5 uA");
+        check_code("1 nA after 5 uA");
 
-        // Over-range below I_RST, tripping before edge 9
-        model.light_a = 200e-9;
-        await_edge0(1'b1, "200 nA");
-        await_result("200 nA");
-        check(model.conversions == trips_before + 1, "200 nA: the model tripped once");
-        check_bright("200 nA");
+        // Below I_RST and near the over-range boundary the outcome follows the model's trip time
+        begin_case("over-range below I_RST");
+        convert(200e-9, "200 nA");
         convert(3.16e-9, "3.16 nA after 200 nA");
-
-        // Near the over-range boundary the outcome follows the model's trip time
-        model.light_a = 120e-9;
-        await_edge0(1'b1, "120 nA");
-        await_result("120 nA");
-        if (model.delta_t_ns <= 8 * PERIOD) check_bright("120 nA");
-        else                                check_code("120 nA");
+        convert(120e-9, "120 nA");
         convert(10e-9, "10 nA after 120 nA");
 
-        // Scripted trips at exact delays, also either side of the over-range boundary
-        foreach (delays[i]) begin
+        // Scripted trips at exact delays, either side of the over-range boundary and on
+        // sample edges (2125, 1000 and 875 ns), then either side of the timeout
+        begin_case("scripted trips");
+        foreach (delays[i])
             convert_scripted(delays[i], $sformatf("scripted %0.1f ns", delays[i]));
-            check_result(int'($ceil(delays[i] / PERIOD)) + 1, 1'b0,
-                         $sformatf("scripted %0.1f ns", delays[i]));
-        end
-        convert_scripted(870.0, "scripted 870 ns");
-        check_result(9, 1'b1, "scripted 870 ns");
-        convert_scripted(880.0, "scripted 880 ns");
-        check_result(10, 1'b1, "scripted 880 ns");
-        convert_scripted(990.0, "scripted 990 ns");
-        check_result(10, 1'b1, "scripted 990 ns");
+        convert_scripted((COUNT_MAX + 0.5) * PERIOD, "scripted in the last count");
+        check_result(COUNT_MAX, 1'b0, "scripted in the last count");
+        convert_scripted((COUNT_MAX + 1.5) * PERIOD, "scripted after the last count");
+        check(timeout === 1'b1 && code === 16'(COUNT_MAX), "scripted after the last count: timeout");
         convert(1e-9, "1 nA after scripted trips");
 
         // Trip high through reset and past edge 0, then the vc glitch across edge 1
+        begin_case("trip high in reset and the vc glitch");
         pulse_high = 1'b1;
         convert_with_pulse(1e-9, 0.0, 100.0, 1'b1, "trip high in reset until 100 ns");
         check_code("trip high in reset until 100 ns");
@@ -431,32 +610,32 @@ module tb_logic;
         convert_with_pulse(1e-9, 300.0, 800.0, 1'b1, "glitch 300 to 800 ns");
         check_code("glitch 300 to 800 ns");
 
-        // Single high samples before arming change nothing
+        // Single high samples before arming change nothing, two end the conversion as
+        // over-range (edge 10, code 7), and after arming the first is the capture
+        begin_case("glitches before and after arming");
         convert_with_pulse(1e-9, 825.0, 925.0, 1'b1, "glitch over edge 7");
         check_code("glitch over edge 7");
         convert_with_pulse(1e-9, 950.0, 1050.0, 1'b1, "glitch over edge 8");
         check_code("glitch over edge 8");
-
-        // Two high samples before arming read as over-range
         convert_with_pulse(1e-9, 825.0, 1050.0, 1'b1, "glitch over edges 7 and 8");
-        check_result(9, 1'b1, "glitch over edges 7 and 8");
-
-        // After arming the first high sample is the capture
+        check_result(7, 1'b1, "glitch over edges 7 and 8");
         convert_with_pulse(1e-9, 1075.0, 1175.0, 1'b1, "glitch over edge 9");
-        check_result(10, 1'b0, "glitch over edge 9");
+        check_result(8, 1'b0, "glitch over edge 9");
         check(model.conversions == trips_before, "glitch over edge 9: the model never tripped");
         convert_with_pulse(1e-9, 1950.0, 2050.0, 1'b1, "glitch over edge 16");
-        check_result(17, 1'b0, "glitch over edge 16");
+        check_result(15, 1'b0, "glitch over edge 16");
         convert(1e-9, "1 nA after glitches");
 
-        // Single low samples in over-range light do not arm the capture
-        convert_with_pulse(2e-6, 825.0, 925.0, 1'b0, "2 uA, low over edge 7");
-        check_result(10, 1'b1, "2 uA, low over edge 7");
-        convert_with_pulse(2e-6, 950.0, 1050.0, 1'b0, "2 uA, low over edge 8");
-        check_result(11, 1'b1, "2 uA, low over edge 8");
-        convert(562e-12, "562 pA after 2 uA");
+        // Single low samples in over-range light do not arm the capture: the conversion
+        // ends at edge 11 (code 8) and edge 12 (code 9)
+        begin_case("single low samples in over-range light");
+        convert_with_pulse(BRIGHT_LIGHT, 825.0, 925.0, 1'b0, "5 uA, low over edge 7");
+        check_result(8, 1'b1, "5 uA, low over edge 7");
+        convert_with_pulse(BRIGHT_LIGHT, 950.0, 1050.0, 1'b0, "5 uA, low over edge 8");
+        check_result(9, 1'b1, "5 uA, low over edge 8");
+        convert(562e-12, "562 pA after 5 uA");
 
-        // start dropped and raised again inside one conversion
+        begin_case("start dropped and raised inside a conversion");
         model.light_a = 1e-9;
         await_edge0(1'b1, "start dropped and raised");
         #(40000.0);
@@ -468,52 +647,141 @@ module tb_logic;
         check_code("start dropped and raised");
         convert(1e-9, "after start dropped and raised");
 
-        // start dropped mid-conversion: the conversion ends, then the front end sleeps
+        // start dropped mid-conversion: the conversion ends, the front end sleeps, clk_req falls
+        // and the clock stops, and the code stays until the next conversion's edge 0
+        begin_case("idle with the clock stopped, and a start from it");
         model.light_a = 1e-9;
         await_edge0(1'b1, "last before idle");
         #(40000.0);
         set_start(1'b0);
-        check(pw === 1'b1 && results == results_before, "last before idle: start dropped inside the conversion");
+        check(pw === 1'b1 && results == results_before && clk_req === 1'b1,
+              "last before idle: start dropped inside the conversion, clk_req still high");
         await_result("last before idle");
         check_code("last before idle");
         stop_time = $realtime;
-        #(2.0 * RESET_CYCLES * PERIOD);
-        check(sleep === 1'b1 && rst_sw === 1'b1 && boost_sw === 1'b0 && pw === 1'b0, "idle: asleep");
+        expect_stopped(2.0 * RESET_CYCLES * PERIOD, "idle");
+        check(sleep === 1'b1 && rst_sw === 1'b1 && boost_sw === 1'b0 && pw === 1'b0 && code === held_code,
+              "idle: asleep, with the code held");
         check(rst_sw_fall < stop_time && valid_time < stop_time && sleep_rise < stop_time,
               "idle: no wake and no conversion while start is low");
-        set_start(1'b1);
-        restart_time = $realtime;
-        await_edge0(1'b0, "after idle");
-        check(near(sleep_fall - restart_time, PERIOD / 2) &&
-              near(edge0 - restart_time, PERIOD / 2 + (WAKE_CYCLES + RESET_CYCLES) * PERIOD),
-              $sformatf("after idle: edge 0 %0t after start", edge0 - restart_time));
+        start_from_sleep(0, "after idle");
         await_result("after idle");
         check_code("after idle");
 
-        // start dropped during the wake, and during the reset before and inside the boost window
+        // Over-range light while asleep: trip is held low until the wake
+        begin_case("sleep and wake");
         model.light_a = 1e-9;
-        await_edge0(1'b1, "last before naps");
+        await_edge0(1'b1, "last before sleep");
         set_start(1'b0);
-        await_result("last before naps");
-        check_code("last before naps");
+        await_result("last before sleep");
+        check_code("last before sleep");
+        model.light_a = BRIGHT_LIGHT;
+        expect_stopped(10000.0, "asleep in bright light");
+        check(model_trip === 1'b0, "asleep in bright light: trip held low");
+        start_from_sleep(0, "5 uA from sleep");
+        check(near(trip_rise, sleep_fall), "5 uA from sleep: trip rises as the wake begins");
+        set_start(1'b0);
+        await_result("5 uA from sleep");
+        check_result(7, 1'b1, "5 uA from sleep");
+        check_code("5 uA from sleep");
+        expect_stopped(10000.0, "asleep after 5 uA");
+        model.light_a = 1e-9;
+        start_from_sleep(0, "1 nA from sleep");
+        set_start(1'b0);
+        await_result("1 nA from sleep");
+        check_code("1 nA from sleep");
+
+        // start dropped during the wake, and during the reset before and inside the boost window
+        begin_case("start dropped in a wake or a reset");
         nap(WAKE_CYCLES / 2, "start dropped in the wake");
         nap(WAKE_CYCLES + 2, "start dropped at the start of the reset");
         nap(WAKE_CYCLES + RESET_CYCLES - BOOST_CYCLES - 1, "start dropped just before the boost window");
         nap(WAKE_CYCLES + RESET_CYCLES - BOOST_CYCLES + 1, "start dropped in the boost window");
         nap(WAKE_CYCLES + RESET_CYCLES - 1, "start dropped a clock before edge 0");
+
+        // start low for one clock in the wake: the channel sleeps for that clock and the
+        // wake begins again from its start
+        set_start(1'b1);
+        #((WAKE_CYCLES / 2 - 0.25) * PERIOD);
+        set_start(1'b0);
         set_start(1'b1);
         restart_time = $realtime;
-        await_edge0(1'b0, "after naps");
-        check(near(edge0 - restart_time, PERIOD / 2 + (WAKE_CYCLES + RESET_CYCLES) * PERIOD),
-              $sformatf("after naps: edge 0 %0t after start", edge0 - restart_time));
-        await_result("after naps");
-        check_code("after naps");
+        await_edge0(1'b0, "start low for a clock in the wake");
+        check(near(sleep_rise, restart_time - PERIOD / 2) && near(sleep_fall, restart_time + PERIOD / 2),
+              $sformatf("start low for a clock in the wake: asleep from %0t to %0t, start raised again at %0t",
+                        sleep_rise, sleep_fall, restart_time));
+        set_start(1'b0);
+        await_result("start low for a clock in the wake");
+        check_code("start low for a clock in the wake");
+        expect_stopped(10.0 * PERIOD, "after a clock low in the wake");
+
+        // rst_n with the clock stopped clears the code, and the next wake waits for the synchroniser
+        begin_case("rst_n during sleep, clock stopped");
+        check(code === held_code && code !== 16'd0, "rst_n during sleep: a code held before rst_n");
+        rst_n = 1'b0;
+        #0.001;
+        check(sleep === 1'b1 && rst_sw === 1'b1 && boost_sw === 1'b0 && clk_req === 1'b0,
+              "rst_n during sleep: asleep, clk_req low");
+        check(code === 16'd0 && valid === 1'b0 && timeout === 1'b0 && overrange === 1'b0 && pw === 1'b0,
+              "rst_n during sleep: results cleared");
+        #(10.0 * PERIOD);
+        rst_n = 1'b1;
+        expect_stopped(10.0 * PERIOD, "after rst_n during sleep");
+        model.light_a = 3.16e-9;
+        start_from_sleep(2, "after rst_n during sleep");
+        set_start(1'b0);
+        await_result("after rst_n during sleep");
+        check_code("after rst_n during sleep");
+        expect_stopped(10.0 * PERIOD, "asleep after rst_n during sleep");
+
+        // A system that keeps the clock running: the synchroniser releases while asleep
+        begin_case("rst_n during sleep, clock running");
+        clock_free = 1'b1;
+        #(5.0 * PERIOD);
+        rst_n = 1'b0;
+        #0.001;
+        check(sleep === 1'b1 && rst_sw === 1'b1 && code === 16'd0 && clk_req === 1'b0,
+              "rst_n during sleep, clock running: asleep and cleared");
+        #(10.0 * PERIOD);
+        rst_n = 1'b1;
+        edges_before = clock_edges;
+        #(10.0 * PERIOD);
+        check(clock_edges - edges_before == 10 && sleep === 1'b1 && rst_sw === 1'b1 && clk_req === 1'b0,
+              $sformatf("rst_n during sleep, clock running: %0d clock edges, sleep %b, clk_req %b",
+                        clock_edges - edges_before, sleep, clk_req));
+        start_from_sleep(0, "after rst_n, clock running");
+        set_start(1'b0);
+        await_result("after rst_n, clock running");
+        check_code("after rst_n, clock running");
+        #(3.0 * PERIOD);
+        clock_free = 1'b0;
+        expect_stopped(10.0 * PERIOD, "clock released");
+
+        // rst_n during a wake puts the channel back to sleep, and the wake begins again in full
+        begin_case("rst_n during a wake");
+        set_start(1'b1);
+        #((WAKE_CYCLES / 2) * PERIOD + 17.0);
+        check(sleep === 1'b0 && rst_sw === 1'b1 && boost_sw === 1'b0, "rst_n during a wake: awake before");
+        rst_n = 1'b0;
+        #0.001;
+        check(sleep === 1'b1 && rst_sw === 1'b1 && boost_sw === 1'b0 && clk_req === 1'b1 && code === 16'd0,
+              "rst_n during a wake: asleep at once, clk_req still high with start");
+        #(3.0 * PERIOD);
+        rst_n = 1'b1;
+        release_time = $realtime;
+        await_edge0(1'b0, "after rst_n during a wake");
+        check(edge0 - release_time > (WAKE_CYCLES + RESET_CYCLES + 2) * PERIOD &&
+              edge0 - release_time <= (WAKE_CYCLES + RESET_CYCLES + 3) * PERIOD,
+              $sformatf("after rst_n during a wake: edge 0 %0t after release", edge0 - release_time));
+        await_result("after rst_n during a wake");
+        check_code("after rst_n during a wake");
 
         // rst_n asserted mid-conversion, with an over-range result still shown
-        model.light_a = 2e-6;
-        await_edge0(1'b1, "2 uA before rst_n");
-        await_result("2 uA before rst_n");
-        check_result(9, 1'b1, "2 uA before rst_n");
+        begin_case("rst_n mid-conversion");
+        model.light_a = BRIGHT_LIGHT;
+        await_edge0(1'b1, "5 uA before rst_n");
+        await_result("5 uA before rst_n");
+        check_result(7, 1'b1, "5 uA before rst_n");
         model.light_a = 1e-9;
         await_edge0(1'b1, "rst_n mid-conversion");
         interrupt(3000.0 + 17.0, 5.0 * PERIOD, "rst_n mid-conversion");
@@ -529,7 +797,8 @@ module tb_logic;
         check_code("after rst_n");
 
         // rst_n in a dark conversion after a timeout result
-        model.light_a = 10e-12;
+        begin_case("rst_n in the dark");
+        model.light_a = DARK_LIGHT;
         await_edge0(1'b1, "dark before rst_n");
         await_result("dark before rst_n");
         check_dark("dark before rst_n");
@@ -543,6 +812,7 @@ module tb_logic;
 
         // Every opening of the switch was followed by the legs turning off, and only the
         // naps in the boost window cut it short
+        begin_case("switch edges over the run");
         #(10.0 * PERIOD);
         check(rst_sw_falls > 50 && boost_sw_falls == rst_sw_falls && sleep_boost_falls == 2,
               $sformatf("%0d openings of rst_sw, %0d of boost_sw after them and %0d into sleep",
@@ -557,7 +827,8 @@ module tb_logic;
         check(pw === 1'b1 && results == results_before, {name, ": asserted inside the conversion"});
         rst_n = 1'b0;
         #0.001;
-        check(sleep === 1'b1 && rst_sw === 1'b1 && boost_sw === 1'b0, {name, ": asleep at once"});
+        check(sleep === 1'b1 && rst_sw === 1'b1 && boost_sw === 1'b0 && clk_req === start,
+              {name, ": asleep at once"});
         check(code === 16'd0 && valid === 1'b0 && timeout === 1'b0 && overrange === 1'b0 && pw === 1'b0,
               {name, ": results cleared at once"});
         #(held);
@@ -565,7 +836,8 @@ module tb_logic;
     endtask
 
     // From sleep, start raised for a number of clocks and dropped again before edge 0: the
-    // channel wakes, goes back to sleep at the first clock without start and never converts.
+    // channel wakes, goes back to sleep at the first clock without start, stops the clock and
+    // never converts. start is dropped a quarter clock after the last of those clocks.
     task automatic nap(input int clocks, input string name);
         int falls_before;
         int results_before_nap;
@@ -574,7 +846,7 @@ module tb_logic;
         falls_before = rst_sw_falls;
         results_before_nap = results;
         set_start(1'b1);
-        #(clocks * PERIOD);
+        #((clocks - 0.25) * PERIOD);
         check(sleep === 1'b0 && rst_sw === 1'b1, {name, ": awake"});
         check(boost_sw === (clocks > WAKE_CYCLES + RESET_CYCLES - BOOST_CYCLES),
               $sformatf("%s: boost_sw %b after %0d clocks", name, boost_sw, clocks));
@@ -583,12 +855,13 @@ module tb_logic;
         #1;
         check(sleep === 1'b1 && rst_sw === 1'b1 && boost_sw === 1'b0 && near(sleep_rise, $realtime - 1.0),
               {name, ": asleep at the first clock without start"});
-        #(2.0 * RESET_CYCLES * PERIOD);
+        expect_stopped(2.0 * RESET_CYCLES * PERIOD, name);
         check(sleep === 1'b1 && rst_sw_falls == falls_before && results == results_before_nap && pw === 1'b0,
               {name, ": no conversion"});
     endtask
 
     task automatic finish_run();
+        end_case();
         $display("run ended at %0t after %0d conversions", $realtime, rst_sw_falls);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
@@ -598,7 +871,7 @@ module tb_logic;
 
     // Watchdog, far beyond the run's own length
     initial begin
-        #(100.0e6);
+        #(200.0e6);
         check(1'b0, "watchdog: the run did not end");
         finish_run();
     end
