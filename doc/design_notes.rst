@@ -400,6 +400,14 @@ delay fit that moved it is the one the low-power controller step replaces
 with a physical law. The corner files stay as fitted at 80e9b02 until then,
 and the model bench in CI still fits its own parameters at every corner.
 
+The logic bench now takes every expected outcome from the model's own Δt:
+code = floor(Δt × 8 MHz) for a capture, and over-range, capture or timeout
+from the edge at which the trip is first sampled. A trip within 5 ps of a
+sample edge accepts either neighbour. The dark cases moved to 5 pA and 2 pA
+and the bright case to 5 uA, and the bench ran with 0 failures on the three
+corner files and on the tt file with the trip charge scaled by 0.7 to 1.3 and
+t0 moved by ±300 ns (scratch copies of the corner file).
+
 Switch middle node
 ------------------
 
