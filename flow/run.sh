@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# lpw_control through the stock ORFS flow; prints worst slack and routing violations
+# lpw_control through the stock ORFS flow; prints slack, routing violations, energy and leakage
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -36,3 +36,5 @@ echo "flow wall time $(( $(date +%s) - started )) s"
 python3 "$root/flow/metrics.py" \
   "$work_home/logs/ihp-sg13g2/lpw_control/base" \
   "$work_home/reports/ihp-sg13g2/lpw_control/base/6_corner_slack.rpt"
+
+bash "$root/flow/power.sh" "$work_home"
