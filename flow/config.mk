@@ -16,10 +16,15 @@ export CORNERS = slow fast
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.6
 
-# Liberty's fanout limit of 8 holds on the clock tree as well.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# Clock tree on clk alone, of the smallest buffer. Every flop sits behind a clock
+# gate with at most eight loads (Liberty's fanout limit), and those gated nets stay
+# unbuffered, because a tree there costs more each clock than the flops it feeds.
+export CTS_ARGS = -clk_nets clk -sink_clustering_enable -sink_clustering_size 8 \
+  -distance_between_buffers 100 -buf_list sg13g2_buf_1 -dont_use_dummy_load -repair_clock_nets
 export HOLD_SLACK_MARGIN = 0.1
+
+# The ports meet neighbouring logic on the same die, so they get no buffers of their own.
+export DONT_BUFFER_PORTS = 1
 
 # routing grid on the cells' own pitch
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl

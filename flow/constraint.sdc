@@ -39,3 +39,7 @@ set_input_delay -max $io_delay -clock clk $clocked_inputs
 set_input_delay -min 0.0 -clock clk $clocked_inputs
 set_output_delay -max $io_delay -clock clk [all_outputs]
 set_output_delay -min 0.0 -clock clk [all_outputs]
+
+# clk_req follows start through gates alone, so the budget above times it as a
+# path from input to output. The gated clocks need no clocks of their own: STA
+# carries clk through the kit's gate cells and checks each gate's enable against it.
