@@ -37,7 +37,7 @@ def number(text, where):
     except ValueError:
         raise PowerError(f"{where}: not a number: {text!r}") from None
     if not math.isfinite(value) or value < 0.0:
-        raise PowerError(f"{where}: not a finite positive value: {text!r}")
+        raise PowerError(f"{where}: not a finite value of at least zero: {text!r}")
     return value
 
 
