@@ -208,6 +208,26 @@ still looks plausible. In the same way, rst_n must hold until
 vdda and the reference current have settled, because a conversion started on
 an unsettled mirror gives a plausible but wrong code.
 
+Controller power
+----------------
+
+lpw_control runs on clock gates (the kit's sg13g2_lgcp_1), so a flop sees
+the clock only when it has something to do. In a conversion the trip
+synchroniser and the counter's two lowest bits run at 8 MHz, and each higher
+stage of the counter (3, 3 and 8 bits) is clocked on the carry of the stages
+below it. The control flops are clocked on events alone (the wake's and the
+reset's ends, the edges of the boost window, the samples until the capture
+is armed, and the result). Through the wake and the reset only the timer's
+three low bits run at 8 MHz. Asleep nothing is clocked, and clk_req lets the
+system stop clk altogether. The stopped counter holds the code, so there is
+no code register.
+
+The flow bench gives the energy of one wake, reset and conversion from the
+routed netlist of the stock OpenROAD flow. It simulates the netlist in Icarus
+with the channel's model on trip, with the clock running only while clk_req is
+high, and reads that activity into OpenSTA's report_power at the typical
+library. The figures are under "Sleep and power" below.
+
 Reset switch
 ------------
 
