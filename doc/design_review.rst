@@ -268,7 +268,8 @@ model's repair, which follow this step.
        1 nA code at tt.
      - the user sees worse linearity than the rows
      - lpw_control takes the synchroniser's latency off the count.
-     - next step
+     - code_linearity (channel bench, every corner); the logic bench checks
+       code = floor(Δt × 8 MHz) against the model's Δt
    * - 25
      - The datasheet gave no temperature coefficient of the trip charge, and
        a stopped clock or an early release of rst_n gives a plausible wrong
@@ -293,8 +294,9 @@ model's repair, which follow this step.
      - the controller sets the IP's power
      - clk_req, clock gating and the controller's energy and leakage as
        figures of the flow bench.
-     - next step (controller_energy, controller_leakage); power_10sps_analog
-       covers the analog channel alone
+     - controller_energy and controller_leakage (flow bench, gate-level
+       activity of the routed netlist); power_10sps_analog covers the analog
+       channel alone
    * - 28
      - Asleep with the reference still sinking 50 nA, an opened ibias
        connection leaves the sink no path but through the channel, and
