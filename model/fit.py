@@ -9,7 +9,8 @@ import sys
 
 LEVELS_RUN = "levels"
 CONVERSION_RUNS = ("block_100p", "block_316p", "block_3n16")
-LEVELS_NAMES = ("pd_level_v", "leak_a", "leak_ramp_a", "reset_a", "noise_v")
+LEVELS_NAMES = ("pd_level_v", "leak_a", "leak_ramp_a", "reset_a", "noise_v",
+                "integration_noise_v", "reset_noise_v", "noise_band_hz")
 CONVERSION_NAMES = ("current_a", "delta_t_s", "cross_s", "pd_reset_v")
 
 # model_codes and model_time compare the model with the channel at these currents,
@@ -110,8 +111,11 @@ def fit(levels, conversions):
                        f"({levels['pd_level_v']:.4g} V)")
     if levels["reset_a"] <= 0:
         raise FitError(f"I_RST is {levels['reset_a']:.3g} A")
-    if levels["noise_v"] < 0:
-        raise FitError(f"the noise is {levels['noise_v']:.3g} V")
+    for name in ("noise_v", "integration_noise_v", "reset_noise_v"):
+        if levels[name] <= 0:
+            raise FitError(f"{name} is {levels[name]:.3g} V")
+    if abs(math.hypot(levels["integration_noise_v"], levels["reset_noise_v"]) / levels["noise_v"] - 1) > 1e-3:
+        raise FitError("noise_v is not the rms of the integration and the reset noise")
 
     parameters = {
         "swing_mv": 1e3 * swing,
@@ -127,6 +131,9 @@ def fit(levels, conversions):
         "pd_trip_mv": 1e3 * levels["pd_level_v"],
         "charge_spread_pct": 100 * spread,
         "delay_residual_ns": 1e9 * residual,
+        "noise_band_khz": 1e-3 * levels["noise_band_hz"],
+        "integration_noise_uv": 1e6 * levels["integration_noise_v"],
+        "reset_noise_uv": 1e6 * levels["reset_noise_v"],
     }
     return parameters, checks
 
@@ -135,7 +142,8 @@ def corner_text(parameters, title):
     lines = [f"# {title}",
              "# swing and trip level: pd at the fall of rst, and pd where trip is at half supply in DC",
              "# leak_pa and leak_ramp_pa: current that lpw_core puts into pd at the trip level and its mean",
-             "# from the reset level to the trip level; the model slows the fall by leak_ramp_pa"]
+             "# from the reset level to the trip level; the model slows the fall by leak_ramp_pa",
+             "# noise_uv: rms of the reset noise and of the integration noise over the detector's band"]
     lines += [f"{name} {value:.7g}" for name, value in parameters.items()]
     return "\n".join(lines) + "\n"
 

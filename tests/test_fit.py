@@ -60,6 +60,9 @@ def test_known_curve_recovered(tmp_path):
     assert checks["pd_trip_mv"] == pytest.approx(250.0)
     assert checks["charge_spread_pct"] < 1e-6
     assert checks["delay_residual_ns"] < 1e-3
+    assert checks["noise_band_khz"] == pytest.approx(360.0)
+    assert checks["integration_noise_uv"] == pytest.approx(64.0)
+    assert checks["reset_noise_uv"] == pytest.approx(48.0)
 
 
 def test_corner_file_written_and_figures_printed(tmp_path, capsys):
@@ -119,6 +122,12 @@ def test_factor_of_two_in_delays_moves_the_fit(tmp_path):
     assert parameters["k_ns"] == pytest.approx(2 * K_NS, abs=1e-2)
 
 
+def test_noise_parts_that_do_not_add_up_rejected(tmp_path):
+    root = run_dir(tmp_path, replace={"levels": ("reset_noise_v = 4.8", "reset_noise_v = 9.6")})
+    with pytest.raises(fit.FitError, match="rms of the integration and the reset noise"):
+        fitted(root)
+
+
 def test_trip_before_the_level_rejected(tmp_path):
     root = run_dir(tmp_path, replace={"block_316p": ("delta_t_s = 3.807", "delta_t_s = 3.707")})
     with pytest.raises(fit.FitError, match="trips before pd reaches"):
@@ -146,6 +155,7 @@ def test_missing_run_rejected(tmp_path, capsys, name):
     ("levels", "noise_v = 8.0000000000e-05", "noise_v = nan", "noise_v is nan"),
     ("block_3n16", "current_a = 3.1600000000e-09\n",
      "current_a = 3.1600000000e-09\ncurrent_a = 3.1600000000e-09\n", "printed twice"),
+    ("levels", "noise_band_hz = 3.6000000000e+05", "noise_band_hz = 3.6e+05Hz", "not a number"),
 ])
 def test_garbled_run_rejected(tmp_path, capsys, name, old, new, message):
     root = run_dir(tmp_path, replace={name: (old, new)})

@@ -1,4 +1,4 @@
-* lpw_core alone: trip level, leakage and I_RST, and the noise at the integration point
+* lpw_core alone: trip level, leakage and I_RST, and the noise that sets the trip level
 
 .param pd_hold=0.3
 
@@ -38,7 +38,8 @@ vsleep_b_reset sleep_b_reset 0 {vdd}
 xreset vdda vss pd_reset pd_reset ibias_reset rst_reset rst_b_reset boost_reset boost_b_reset sleep_reset sleep_b_reset trip_reset lpw_core
 ctrip_reset trip_reset 0 5f
 
-* reset state, pd free: its reset level
+* reset state, pd free on the photodiode's 1 pF: its reset level and reset noise
+cpd_free pd_free 0 1p
 ibias_free ibias_free 0 50n
 rbias_free ibias_free 0 1g
 vrst_free rst_free_src 0 {vdd}
@@ -138,7 +139,36 @@ let int_pd_v = v(pd_int)
 let int_trip_v = v(trip_int)
 print leak_a int_pd_v int_trip_v
 
-noise v(trip_int) vnoise_in dec 20 1 100k
-let noise_v = inoise_total
-print noise_v
+* Integration noise over the detector's own band. The band is the noise bandwidth of the gain
+* from the sense gate to trip, which a first run up to 1 GHz gives as output over input noise:
+* the squared gain integrated over frequency over its low-frequency value squared (about 360 kHz
+* at tt). The noise row stops at 100 kHz instead, where the specification defines it.
+noise v(trip_int) vnoise_in dec 20 1 1g
+setplot previous
+let gain = onoise_spectrum / inoise_spectrum
+let gain_dc = gain[0]
+let band = 0
+let index = 1
+while index < length(frequency)
+  let band = band + 0.5*((gain[index]/gain_dc)^2 + (gain[index-1]/gain_dc)^2)*(frequency[index] - frequency[index-1])
+  let index = index + 1
+end
+if band < 1k or band > 100meg
+  echo "levels: the detector's noise bandwidth is out of reach"
+  quit 1
+end
+set noise_band = "$&band"
+noise v(trip_int) vnoise_in dec 20 1 $noise_band
+set integration_noise = "$&inoise_total"
+
+* reset noise at pd, frozen when the switch opens
+noise v(pd_free) vnoise_in dec 10 1 1g
+set reset_noise = "$&onoise_total"
+
+setplot const
+let noise_band_hz = $noise_band
+let integration_noise_v = $integration_noise
+let reset_noise_v = $reset_noise
+let noise_v = sqrt(integration_noise_v^2 + reset_noise_v^2)
+print noise_band_hz integration_noise_v reset_noise_v noise_v
 .endc
