@@ -58,7 +58,7 @@ block_runs() {
     local level
     level="$(python3 "$ROOT/model/fit.py" "$work" --level)" || return 1
     local run current
-    for run in block_3n16:3.16n block_316p:316p block_100p:100p; do
+    for run in block_31n6:31.6n block_3n16:3.16n block_316p:316p block_100p:100p; do
         current="${run#*:}"
         write_deck "${run%%:*}" ".param iin=$current" ".param pd_level=$level" \
             ".include $ROOT/model/decks/conversion.sp"

@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import fit  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "fit"
-RUNS = ("levels", "block_100p", "block_316p", "block_3n16")
+RUNS = ("levels", "block_100p", "block_316p", "block_3n16", "block_31n6")
 
 # the curve behind tests/cases/fit/known
 CHARGE_FC = 120.0
@@ -40,6 +40,29 @@ def scale(root, name, figure, factor):
     log.write_text(text)
 
 
+def scale_ramp(root, name, factor):
+    """The time to the trip level scaled, the time to the trip moved with it."""
+    log = root / name / "run.log"
+    values = fit.read_figures(log, fit.CONVERSION_NAMES)
+    scale(root, name, "cross_s", factor)
+    shift = values["cross_s"] * (factor - 1)
+    text = re.sub(r"^delta_t_s = .*$", f"delta_t_s = {values['delta_t_s'] + shift:.10e}",
+                  log.read_text(), flags=re.M)
+    log.write_text(text)
+
+
+def set_delays(root, delays_ns):
+    """Each block run's delay replaced, its time to the trip moved with it."""
+    for name, delay_ns in zip(fit.CONVERSION_RUNS, delays_ns):
+        log = root / name / "run.log"
+        values = fit.read_figures(log, fit.CONVERSION_NAMES)
+        text = log.read_text()
+        text = text.replace(f"delay_s = {values['delay_s']:.10e}", f"delay_s = {1e-9 * delay_ns:.10e}")
+        text = text.replace(f"delta_t_s = {values['delta_t_s']:.10e}",
+                            f"delta_t_s = {values['cross_s'] + 1e-9 * delay_ns:.10e}")
+        log.write_text(text)
+
+
 def fitted(root):
     levels = fit.read_figures(root / "levels" / "run.log", fit.LEVELS_NAMES)
     runs = [fit.read_figures(root / name / "run.log", fit.CONVERSION_NAMES)
@@ -60,6 +83,9 @@ def test_known_curve_recovered(tmp_path):
     assert checks["pd_trip_mv"] == pytest.approx(250.0)
     assert checks["charge_spread_pct"] < 1e-6
     assert checks["delay_residual_ns"] < 1e-3
+    assert checks["k_free_ns"] == pytest.approx(K_NS, abs=1e-3)
+    assert checks["delay_100p_ns"] == pytest.approx(T0_NS + K_NS * 10 ** 0.5, abs=1e-3)
+    assert checks["delay_31n6_ns"] == pytest.approx(T0_NS + K_NS / 31.6 ** 0.5, abs=1e-3)
     assert checks["noise_band_khz"] == pytest.approx(360.0)
     assert checks["integration_noise_uv"] == pytest.approx(64.0)
     assert checks["reset_noise_uv"] == pytest.approx(48.0)
@@ -97,29 +123,58 @@ def test_the_ramp_leakage_and_its_sign_count(tmp_path, old, new):
     assert parameters["trip_charge_fc"] != pytest.approx(CHARGE_FC, rel=1e-3)
 
 
-@pytest.mark.parametrize("name", ["block_100p", "block_316p", "block_3n16"])
-@pytest.mark.parametrize("figures, factor", [
-    (("cross_s", "delta_t_s"), 2.0), (("cross_s", "delta_t_s"), 0.5), (("current_a",), 2.0)])
-def test_factor_of_two_in_one_run_caught(tmp_path, name, figures, factor):
+@pytest.mark.parametrize("name", ["block_100p", "block_316p", "block_3n16", "block_31n6"])
+@pytest.mark.parametrize("figure, factor", [("cross_s", 2.0), ("cross_s", 0.5), ("current_a", 2.0)])
+def test_factor_of_two_in_one_run_caught(tmp_path, name, figure, factor):
     root = run_dir(tmp_path)
-    for figure in figures:
+    if figure == "cross_s":
+        scale_ramp(root, name, factor)
+    else:
         scale(root, name, figure, factor)
     with pytest.raises(fit.FitError, match="differ by more than"):
         fitted(root)
 
 
+INVERSE_ROOTS = [1 / (current / 1e-9) ** 0.5 for current in (100e-12, 316e-12, 3.16e-9, 31.6e-9)]
+
+
 def test_factor_of_two_in_delays_moves_the_fit(tmp_path):
     root = run_dir(tmp_path)
-    for name in fit.CONVERSION_RUNS:
-        log = root / name / "run.log"
-        values = fit.read_figures(log, fit.CONVERSION_NAMES)
-        delay = values["delta_t_s"] - values["cross_s"]
-        text = log.read_text()
-        log.write_text(text.replace(f"delta_t_s = {values['delta_t_s']:.10e}",
-                                    f"delta_t_s = {values['cross_s'] + 2 * delay:.10e}"))
+    set_delays(root, [2 * (T0_NS + K_NS * x) for x in INVERSE_ROOTS])
     parameters, _ = fitted(root)
     assert parameters["t0_ns"] == pytest.approx(2 * T0_NS, abs=1e-2)
     assert parameters["k_ns"] == pytest.approx(2 * K_NS, abs=1e-2)
+
+
+@pytest.mark.parametrize("delays_ns, worst_ns", [
+    ((300.0, 350.0, 500.0, 480.0), 107.5),
+    ((350.0, 300.0, 480.0, 500.0), 107.5),
+])
+def test_delays_rising_with_light_fit_with_k_at_zero(tmp_path, delays_ns, worst_ns):
+    # a negative slope is not refused: the fit keeps k at its bound and t0 at the mean delay
+    root = run_dir(tmp_path)
+    set_delays(root, delays_ns)
+    parameters, checks = fitted(root)
+    assert parameters["k_ns"] == 0.0
+    assert parameters["t0_ns"] == pytest.approx(407.5, abs=1e-3)
+    assert checks["k_free_ns"] < -10.0
+    assert checks["delay_residual_ns"] == pytest.approx(worst_ns, abs=1e-3)
+
+
+def test_negative_intercept_fit_through_zero(tmp_path):
+    root = run_dir(tmp_path)
+    set_delays(root, [-10.0 + 100.0 * x for x in INVERSE_ROOTS])
+    parameters, checks = fitted(root)
+    slope = 100.0 - 10.0 * sum(INVERSE_ROOTS) / sum(x * x for x in INVERSE_ROOTS)
+    assert parameters["t0_ns"] == 0.0
+    assert parameters["k_ns"] == pytest.approx(slope, abs=1e-3)
+    assert checks["k_free_ns"] == pytest.approx(100.0, abs=1e-3)
+
+
+def test_delay_that_disagrees_with_the_times_rejected(tmp_path):
+    root = run_dir(tmp_path, replace={"block_3n16": ("delay_s = 3.28", "delay_s = 3.48")})
+    with pytest.raises(fit.FitError, match="disagrees"):
+        fitted(root)
 
 
 def test_noise_parts_that_do_not_add_up_rejected(tmp_path):
@@ -155,6 +210,8 @@ def test_missing_run_rejected(tmp_path, capsys, name):
     ("levels", "noise_v = 8.0000000000e-05", "noise_v = nan", "noise_v is nan"),
     ("block_3n16", "current_a = 3.1600000000e-09\n",
      "current_a = 3.1600000000e-09\ncurrent_a = 3.1600000000e-09\n", "printed twice"),
+    ("block_31n6", "delay_s = 3.0889460084e-07\n", "", "no value for delay_s"),
+    ("block_100p", "delay_s = 4.5811388301e-07", "delay_s = inf", "delay_s is inf"),
     ("levels", "noise_band_hz = 3.6000000000e+05", "noise_band_hz = 3.6e+05Hz", "not a number"),
 ])
 def test_garbled_run_rejected(tmp_path, capsys, name, old, new, message):

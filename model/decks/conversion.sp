@@ -40,6 +40,13 @@ rrst_b rst_b_src rst_b 1k
 rsleep sleep_src sleep 1k
 rsleep_b sleep_b_src sleep_b 1k
 
+* Corners every 100 ns through each reset and the first microsecond after it, because steps of a
+* microsecond there put pd's reset level 0.7 mV low at 100 pA
+vsteps_first steps_first 0 pulse(0 1 0 100n 100n 100n 300n {ceil((treset+1u)/300n)})
+rsteps_first steps_first 0 1k
+vsteps_last steps_last 0 pulse(0 1 {treset+tconv1} 100n 100n 100n 300n {ceil((treset+1u)/300n)})
+rsteps_last steps_last 0 1k
+
 * the core with pd_gate and pd joined, trip into the synchroniser's load
 xcore vdda vss pd pd ibias rst rst_b boost boost_b sleep sleep_b trip lpw_core
 ctrip trip 0 5f
@@ -54,8 +61,7 @@ ctrip trip 0 5f
 set num_threads=1
 save v(pd) v(rst) v(trip)
 
-* steps of about 0.1 mV on pd, because the detector delay is the small difference of two times
-* that are both a conversion long; margin for a trip charge of 1.5 qmax
+* steps of about 0.1 mV on pd elsewhere; margin for a trip charge of 1.5 qmax
 let tstop = tedge0 + 1.5*qmax/iin
 let tmax = 0.112e-15/iin
 tran 1n $&tstop 0 $&tmax
@@ -65,10 +71,14 @@ let m_fall = -1
 let m_trip = -1
 let m_cross = -1
 let m_pd_reset = -1
+let m_delay = -1
 meas tran m_fall when v(rst)=vhalf fall=2
 meas tran m_trip when v(trip)=vhalf rise=last
 meas tran m_cross when v(pd)=pd_level fall=1 from=$&m_fall
 meas tran m_pd_reset find v(pd) at=$&m_fall
+* The detector delay is measured on its own, from pd passing the trip level to the rise of trip,
+* because meas keeps about seven digits, a nanosecond of the 4 ms that a run at 100 pA lasts.
+meas tran m_delay trig v(pd) val=$&pd_level fall=1 td=$&m_fall targ v(trip) val=$&vhalf rise=last
 let trip_end = v(trip)[length(v(trip)) - 1]
 if m_fall < tedge0
   echo "block run: no second fall of rst"
@@ -82,6 +92,10 @@ if m_trip < m_cross
   echo "block run: no trip after pd reached the trip level"
   quit 1
 end
+if m_delay <= 0
+  echo "block run: no detector delay"
+  quit 1
+end
 if trip_end < vhalf
   echo "block run: trip low at the end of the run"
   quit 1
@@ -91,5 +105,6 @@ let current_a = iin
 let delta_t_s = m_trip - m_fall
 let cross_s = m_cross - m_fall
 let pd_reset_v = m_pd_reset
-print current_a delta_t_s cross_s pd_reset_v
+let delay_s = m_delay
+print current_a delta_t_s cross_s delay_s pd_reset_v
 .endc
