@@ -95,6 +95,8 @@ module lpw_model #(
             $fatal(1, "lpw_model: %s needs swing_mv, trip_charge_fc, t0_ns, k_ns, leak_pa, noise_uv and i_rst_na", path);
         if (swing_mv <= 0.0 || trip_charge_fc <= 0.0 || i_rst_na <= 0.0 || noise_uv < 0.0)
             $fatal(1, "lpw_model: %s: swing, trip charge and I_RST must be positive, noise not negative", path);
+        if (t0_ns < 0.0 || k_ns < 0.0)
+            $fatal(1, "lpw_model: %s: the detector delay's t0_ns and k_ns must not be negative", path);
 
         c_pd = trip_charge_fc * 1e-15 / (swing_mv * 1e-3);
         leak_a = (seen[7] ? leak_ramp_pa : leak_pa) * 1e-12;
@@ -108,12 +110,9 @@ module lpw_model #(
         return (current_a - leak_a) / c_pd * 1e-9;
     endfunction
 
-    // The fitted delay can turn negative far outside the fitted currents, so it stops at zero.
     function automatic real detector_delay_ns(real current_a);
-        real delay;
         if (current_a <= 0.0) current_a = 1e-18;
-        delay = t0_ns + k_ns / $sqrt(current_a / 1e-9);
-        return (delay > 0.0) ? delay : 0.0;
+        return t0_ns + k_ns / $sqrt(current_a / 1e-9);
     endfunction
 
     function automatic bit too_bright();
