@@ -2,7 +2,7 @@
 # make transfer-curve, make histogram
 
 RECORDS_BUILD := build/records
-RECORD_SOURCES := rtl/lpw_control.sv model/lpw_model.sv model/records_tb.sv
+RECORD_SOURCES := rtl/lpw_clock_gate.sv rtl/lpw_control.sv model/lpw_model.sv model/records_tb.sv
 
 .PHONY: transfer-curve histogram
 

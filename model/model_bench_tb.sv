@@ -28,11 +28,13 @@ module model_bench_tb;
 
     lpw_model model (.rst_sw(rst_sw), .boost_sw(boost_sw), .sleep(sleep), .trip(trip));
 
-    // 8 MHz, rising edges at 1 ns + k*125 ns as in the channel bench
+    // 8 MHz, rising edges at 1 ns + k*125 ns as in the channel bench, and none while
+    // clk_req is low; clk_req is unknown until rst_n has reset the controller, so the
+    // clock runs then
     initial begin
         #1;
         forever begin
-            clk = 1'b1;
+            clk = (clk_req !== 1'b0);
             #62.5;
             clk = 1'b0;
             #62.5;

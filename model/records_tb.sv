@@ -19,23 +19,32 @@ module records_tb;
     logic        timeout;
     logic        overrange;
     logic        pw;
+    logic        sleep;
+    logic        clk_req;
 
     // the model is driven by the controller, or by the bench with the counter left out
     logic direct = 1'b0;
     logic direct_rst_sw = 1'b1;
     logic direct_boost_sw = 1'b1;
 
-    always #(PERIOD / 2) clk = ~clk;
+    // no clock while clk_req is low; it is unknown until rst_n has reset the controller
+    always begin
+        #(PERIOD / 2);
+        clk = (clk_req !== 1'b0);
+        #(PERIOD / 2);
+        clk = 1'b0;
+    end
 
     lpw_control control (
         .clk(clk), .rst_n(rst_n), .start(start), .trip(trip),
-        .rst_sw(rst_sw), .boost_sw(boost_sw), .code(code), .valid(valid),
-        .timeout(timeout), .overrange(overrange), .pw(pw)
+        .rst_sw(rst_sw), .boost_sw(boost_sw), .sleep(sleep), .code(code), .valid(valid),
+        .timeout(timeout), .overrange(overrange), .pw(pw), .clk_req(clk_req)
     );
 
     lpw_model model (
         .rst_sw(direct ? direct_rst_sw : rst_sw),
         .boost_sw(direct ? direct_boost_sw : boost_sw),
+        .sleep(direct ? 1'b0 : sleep),
         .trip(trip)
     );
 
