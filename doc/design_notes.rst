@@ -458,3 +458,57 @@ ff), and the mirror's pass gate is a stacked NMOS pair with a long PMOS. The
 driver then leaks 1.22 nA at ff. Gate tunnelling of the NMOS gates held high
 in sleep (about 4.4 nA/um² at 1.32 V) adds about 0.4 nA (scratch operating
 points at ff).
+
+The first gated controller cost more than a nanojoule
+-----------------------------------------------------
+
+The first cut of the low-power controller (commit 3a4c567) gated the
+synchroniser, the counter (4 low bits and 12 on their carry) and the control
+flops, and gave 1,858 pJ for a wake, reset and 1 nA conversion with 59.2 nW of
+leakage in the flow bench's gate-level run, against 4,786 pJ and 54.8 nW for
+the ungated controller over the same window (scratch runs of flow/power.sh).
+Two things kept it high. The stock clock-tree step put buffer trees and delay
+buffers on every gated clock net, about 1 nJ a conversion, and the control
+flops and the timer still saw every clock of the wake and the reset. The
+clock tree is now built on clk alone with sg13g2_buf_1, the gated nets are
+left unbuffered (each gate drives at most eight flops), the control flops are
+clocked on events, the timer runs its three low bits at 8 MHz and the rest on
+their carry, and the counter is four stages of 2, 3, 3 and 8 bits. Side by
+side in Icarus over five seeds of random sequences the new RTL gave outputs
+identical to the first cut, cycle for cycle. The flow bench then read 809 pJ
+and 42.8 nW at 1 nA (commit 11e513b, the corner files of the time).
+
+The physical delay law does not describe the landed detector
+------------------------------------------------------------
+
+The model's delay law t_0 + k/sqrt(I) with k ≥ 0 assumes a regenerating
+detector, whose delay after the crossing shrinks with the slope of pd. The
+landed detector is two inverters and does not snap. Measured directly from
+pd's crossing of its DC trip level to trip, the delay at tt is 316, 329, 511
+and 489 ns at 100 pA, 316 pA, 3.16 nA and 31.6 nA. Below about 316 pA vc
+follows its DC curve and the lag is out1's, about 330 ns; at 1 nA vc itself
+lags by about 300 ns; at 10 nA and above vc has not settled from edge 0. The
+free fit gives k = −69 ns at tt and −30 ns at ff_1p32v_70c, so the bounded fit
+puts k at 0 and t_0 at the mean, with a worst residual of 100, 68 and 58 ns at
+tt, ss_1p08v_0c and ff_1p32v_70c (model bench runs of commit 418e224). The
+model then still meets model_codes (0, 1 and 1 counts) and model_time (0.47,
+0.45 and 0.36 %). The law's premise returns with a regenerating detector.
+
+Two measurement errors were found on the way. ngspice's meas keeps about
+seven digits, so the difference of two times of a 4 ms run lost about 10 ns
+at the faintest current; the block runs now measure the delay as one interval
+and the fit refuses it if the difference disagrees by more than 10 ns. Steps
+of 1.1 us through the reset at 100 pA left pd's reset level 0.7 mV low and
+the trip charge 0.56 % low; the reset now steps at 100 ns.
+
+The model's noise over the detector's band
+------------------------------------------
+
+The model's noise is now the reset kT/C and the integration noise over the
+detector's own noise band, the noise bandwidth of the gain from the sense
+gate to trip. At tt that band is 361 kHz, and the noise is 108.7 uV of
+integration and 104.0 uV of reset, 150.4 uV in all, where a sharp 400 kHz
+band gives 154 uV and the design review's estimate was 166 uV. The model's
+histogram at 1 nA then shows sigma = 1.24 counts (make histogram at commit
+f460b76), against 0.65 before.
+

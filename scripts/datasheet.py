@@ -268,7 +268,11 @@ SWITCH_LENGTHS = [("0.13", "leak_l0p13_pa"), ("0.2", "leak_l0p2_pa"), ("0.3", "l
 MODEL_PARAMETERS = [("trip_charge_fc", "trip charge (fC)"), ("swing_mv", "swing (mV)"),
                     ("t0_ns", "t_0 (ns)"), ("k_ns", "k (ns at 1 nA)"), ("leak_pa", "I_leak at the trip level (pA)"),
                     ("leak_ramp_pa", "I_leak over the ramp (pA)"),
-                    ("noise_uv", "noise at pd (uV rms)"), ("i_rst_na", "I_RST (nA)")]
+                    ("noise_uv", "noise at pd over the detector's band (uV rms)"),
+                    ("integration_noise_uv", "integration part (uV rms)"), ("reset_noise_uv", "reset part (uV rms)"),
+                    ("noise_band_khz", "detector's noise band (kHz)"), ("i_rst_na", "I_RST (nA)"),
+                    ("delay_residual_ns", "worst residual of the delay fit (ns)"),
+                    ("k_free_ns", "k without its bound (ns at 1 nA)")]
 MODEL_ROWS = [("channel_code_10n_first", "channel, first code at 10 nA"),
               ("model_code_10n_first", "model, first code at 10 nA"),
               ("channel_code_10n_second", "channel, second code at 10 nA"),
@@ -415,8 +419,11 @@ def generated(run, schematic, curve_path, histogram_path, switch_run, config, ou
                   for name, title in MODEL_PARAMETERS + MODEL_ROWS]
     lines += ["Model against the transistors", "-----------------------------", "",
               "model/lpw_model.sv is fitted at each corner from block runs of the extracted lpw_core at "
-              "100 pA, 316 pA and 3.16 nA, an .op at the trip level and .noise, and never at 1 nA or 10 nA, "
-              "so the comparison at those currents tests a prediction. Model bench of the extracted run:", ""]
+              "100 pA, 316 pA, 3.16 nA and 31.6 nA, an .op at the trip level and .noise, and never at 1 nA or "
+              "10 nA, so the comparison at those currents tests a prediction. The detector delay is measured "
+              "from pd passing its DC trip level to trip and fitted as t_0 + k/sqrt(I/1 nA) with neither below "
+              "zero. The noise is the reset kT/C and the integration noise over the detector's own noise band. "
+              "Model bench of the extracted run:", ""]
     lines += table(["figure"] + CORNERS, parameters)
 
     # sleep and power
