@@ -254,14 +254,17 @@ model's repair, which follow this step.
        the code noise.
      - understates the code noise
      - The model takes reset and integration noise over the detector's band.
-     - next step
+     - model bench (noise_uv with its reset and integration parts and the
+       band, 150.4 uV at tt); histogram record (sigma 1.24 counts at 1 nA)
    * - 23
      - The fitted detector delay was not monotonic in the current, and its
        coefficient k changed sign between corners.
      - risks model_codes and model_time away from the compared currents
      - A delay law with k ≥ 0, measured from pd's crossing to trip, with a
        block run at 31.6 nA and the fit's residual printed.
-     - next step
+     - model bench (delays, bounded fit and residual); model_codes and
+       model_time. The landed detector does not follow the law, so k sits at
+       its bound of 0 at tt and ff_1p32v_70c (design notes)
    * - 24
      - The code counts to the second synchroniser flop, so it exceeds
        Δt × 8 MHz by 1 to 2 counts, and 10 × code at 10 nA was 4.1 % off the
