@@ -50,7 +50,9 @@ transistors. trip's edge is timed by the edge bench alone, which drives pd
 from a source at the slopes of 100 pA and 10 pA with short steps across the
 edge, because the benches whose steps follow pd cannot time it. The logic
 bench runs lpw_control with the model in Icarus, and the flow rows come from
-the stock OpenROAD flow. doc/datasheet.rst sets the
+the stock OpenROAD flow, the controller's energy and leakage included, from
+a gate-level simulation of the routed netlist read into OpenSTA's
+report_power. doc/datasheet.rst sets the
 figures of the same run beside those of the schematic, per corner, and
 signoff/pending lists what stays open.
 
