@@ -304,7 +304,7 @@ Limits of use
 Results
 -------
 
-The extracted figures come from `make signoff` at commit f57285a, in which signoff simulated the extracted layout of lpw_core (Magic's capacitance extraction) with the schematic of lpw_driver. signoff labels these figures "schematic" in its own tables, because lpw_driver is in every bench. The schematic figures come from `make schematic-run` at commit f57285a with uncommitted changes, the same benches on the schematic of lpw_core. The model's figures come from the model bench of the extracted run.
+The extracted figures come from `make signoff` at commit e299dcd, in which signoff simulated the extracted layout of lpw_core (Magic's capacitance extraction) with the schematic of lpw_driver. signoff labels these figures "schematic" in its own tables, because lpw_driver is in every bench. The schematic figures come from `make schematic-run` at commit e299dcd, the same benches on the schematic of lpw_core. The model's figures come from the model bench of the extracted run.
 
 .. list-table::
    :header-rows: 1
@@ -342,8 +342,8 @@ The extracted figures come from `make signoff` at commit f57285a, in which signo
    * - model_codes
      - counts
      - ≤ 2
-     - 1 / 1
      - 0 / 0
+     - 0 / 1
      - 1 / 1
    * - supply_current
      - nA
@@ -354,21 +354,21 @@ The extracted figures come from `make signoff` at commit f57285a, in which signo
    * - model_time
      - %
      - ≤ 3
-     - 0.2257 / 0.3202
-     - 0.1933 / 0.2709
-     - 0.1856 / 0.2856
+     - 0.3684 / 0.468
+     - 0.3758 / 0.4518
+     - 0.2819 / 0.3631
    * - convert_typical
      - counts
      - ≥ 640 and ≤ 1280
-     - 977 / 980
+     - 975 / 978
      - – / –
      - – / –
    * - convert
      - counts
      - ≥ 48 and ≤ 200
-     - 101 / 102
-     - 88 / 88
-     - 112 / 113
+     - 99 / 100
+     - 86 / 86
+     - 110 / 111
    * - reset_stability
      - deg
      - ≥ 60
@@ -390,13 +390,13 @@ The extracted figures come from `make signoff` at commit f57285a, in which signo
    * - flow_setup
      - ns
      - ≥ 0
-     - 30.89 / 30.89
+     - 31.05 / 31.05
      - – / –
      - – / –
    * - flow_hold
      - ns
      - ≥ 0
-     - 0.1242 / 0.1242
+     - 0.1144 / 0.1144
      - – / –
      - – / –
    * - flow_routing
@@ -433,8 +433,20 @@ The extracted figures come from `make signoff` at commit f57285a, in which signo
      - ns
      - ≤ 10
      - 2.611e+04 / 2.61e+04
-     - 9578 / 9580
+     - 9578 / 9581
      - 5.616e+04 / 5.607e+04
+   * - controller_energy
+     - pJ
+     - ≤ 1000
+     - 810.3 / 810.3
+     - – / –
+     - – / –
+   * - controller_leakage
+     - nW
+     - ≤ 50
+     - 42.77 / 42.77
+     - – / –
+     - – / –
    * - bright_overrange
      - 
      - ≥ 1
@@ -471,12 +483,18 @@ The extracted figures come from `make signoff` at commit f57285a, in which signo
      - 1.086 / 1.08
      - – / –
      - – / –
+   * - code_linearity
+     - %
+     - ≥ -5 and ≤ 5
+     - 1.538 / 2.249
+     - 2.381 / 2.138
+     - 1.289 / 1.928
    * - wake_first
      - %
      - ≥ -0.5 and ≤ 0.5
-     - -0.0004919 / -0.0007356
-     - -0.007042 / -0.003132
-     - 7.361e-05 / 0.0001468
+     - -0.0004919 / -0.0008174
+     - -0.007042 / -0.003227
+     - 0 / 7.341e-05
 
 Sensing transistor
 ------------------
@@ -514,7 +532,7 @@ Operating point of lpw_sense alone, diode-connected, at the nominal I_INT (50 nA
 Switch leakage against length
 -----------------------------
 
-Off current of one 0.5 um wide sg13_lv NMOS at ff_1p32v_70c, gate and bulk at 0 V, drain at vdda and source at pd's trip level (0.154 V), from `signoff sim signoff/lipwmfront.toml switch_leakage --corner ff_1p32v_70c` at commit f57285a with uncommitted changes.
+Off current of one 0.5 um wide sg13_lv NMOS at ff_1p32v_70c, gate and bulk at 0 V, drain at vdda and source at pd's trip level (0.154 V), from `signoff sim signoff/lipwmfront.toml switch_leakage --corner ff_1p32v_70c` at commit e299dcd.
 
 .. list-table::
    :header-rows: 1
@@ -547,7 +565,7 @@ I·Δt against the diode current. The lines are the model (`make transfer-curve`
 
 Swing of 40 mismatch samples at tt, extracted run: mean 121.9 mV, sigma 0.926 mV (0.76 % of the mean, untrimmed).
 
-The model's codes of 1000 conversions at 1 nA at tt, with its noise at pd (`make histogram`, histogram_1n.csv), have a mean of 969.07 and a sigma of 0.65 counts, from 967 to 971.
+The model's codes of 1000 conversions at 1 nA at tt, with its noise at pd (`make histogram`, histogram_1n.csv), have a mean of 976.5 and a sigma of 1.2 counts, from 972 to 980.
 
 Noise
 -----
@@ -596,8 +614,8 @@ The edge bench of the extracted run drives pd with a source from 3 mV above the 
      - 1.36e+03
    * - hysteresis on vc (mV)
      - 0
-     - 0.0002
      - 0
+     - -0.0001
    * - hysteresis referred to pd (mV)
      - 0
      - 0
@@ -610,7 +628,7 @@ The edge bench of the extracted run drives pd with a source from 3 mV above the 
 Model against the transistors
 -----------------------------
 
-model/lpw_model.sv is fitted at each corner from block runs of the extracted lpw_core at 100 pA, 316 pA and 3.16 nA, an .op at the trip level and .noise, and never at 1 nA or 10 nA, so the comparison at those currents tests a prediction. Model bench of the extracted run:
+model/lpw_model.sv is fitted at each corner from block runs of the extracted lpw_core at 100 pA, 316 pA, 3.16 nA and 31.6 nA, an .op at the trip level and .noise, and never at 1 nA or 10 nA, so the comparison at those currents tests a prediction. The detector delay is measured from pd passing its DC trip level to trip and fitted as t_0 + k/sqrt(I/1 nA) with neither below zero. The noise is the reset kT/C and the integration noise over the detector's own noise band. Model bench of the extracted run:
 
 .. list-table::
    :header-rows: 1
@@ -621,20 +639,20 @@ model/lpw_model.sv is fitted at each corner from block runs of the extracted lpw
      - ff_1p32v_70c
    * - trip charge (fC)
      - 121.7
-     - 104.8
-     - 135.4
+     - 104.7
+     - 135.5
    * - swing (mV)
-     - 121.5
-     - 104.6
-     - 135.2
+     - 121.6
+     - 104.5
+     - 135.3
    * - t_0 (ns)
-     - 521.7
-     - 368.6
-     - 529.6
+     - 411.1
+     - 395.6
+     - 461.6
    * - k (ns at 1 nA)
-     - -74.8
-     - 74.64
-     - -38.91
+     - 0
+     - 64.07
+     - 0
    * - I_leak at the trip level (pA)
      - -0.01083
      - -0.004244
@@ -643,46 +661,66 @@ model/lpw_model.sv is fitted at each corner from block runs of the extracted lpw
      - -0.04391
      - -0.01473
      - 1.511
-   * - noise at pd (uV rms)
-     - 73.91
-     - 63.17
-     - 104.9
+   * - noise at pd over the detector's band (uV rms)
+     - 150.4
+     - 122.9
+     - 178.3
+   * - integration part (uV rms)
+     - 108.7
+     - 91.89
+     - 135.6
+   * - reset part (uV rms)
+     - 104
+     - 81.67
+     - 115.9
+   * - detector's noise band (kHz)
+     - 361.3
+     - 368.4
+     - 317.6
    * - I_RST (nA)
      - 1704
      - 1694
      - 1736
+   * - worst residual of the delay fit (ns)
+     - 99.96
+     - 68.01
+     - 58.28
+   * - k without its bound (ns at 1 nA)
+     - -69.37
+     - 64.07
+     - -30
    * - channel, first code at 10 nA
-     - 102
-     - 88
-     - 113
+     - 100
+     - 86
+     - 111
    * - model, first code at 10 nA
-     - 103
-     - 88
-     - 114
+     - 100
+     - 87
+     - 112
    * - channel, second code at 10 nA
-     - 102
-     - 88
-     - 113
+     - 100
+     - 86
+     - 111
    * - model, second code at 10 nA
-     - 103
-     - 88
-     - 114
+     - 100
+     - 86
+     - 111
    * - code error at 10 nA (counts)
-     - 1
      - 0
+     - 1
      - 1
    * - channel, Δt at 1 nA (us)
      - 122.3
      - 105.4
      - 136.2
    * - model, Δt at 1 nA (us)
-     - 122
-     - 105.1
-     - 135.8
+     - 121.8
+     - 104.9
+     - 135.7
    * - time error at 1 nA (%)
-     - 0.3202
-     - 0.2709
-     - 0.2856
+     - 0.468
+     - 0.4518
+     - 0.3631
 
 Sleep and power
 ---------------
@@ -717,9 +755,9 @@ Asleep, the channel draws only leakage from vdda. The sleep bench of the extract
      - 0.3356
      - 10.22
    * - first conversion after a wake against the next (%)
-     - -0.0007356
-     - -0.003132
-     - 0.0001468
+     - -0.0008174
+     - -0.003227
+     - 7.341e-05
    * - mean current, continuous at 1 nA (nA)
      - 192.8
      - 189.1
@@ -759,6 +797,30 @@ The analog energy of one conversion with its reset, in pJ, drawn from vdda while
      - 14.2
      - 22.2
 
+Energy of a conversion from a wake at typical, in pJ: one wake, reset and conversion, the analog channel from vdda (tt) and lpw_control from vddd (typical library), as a patch that sleeps between readings spends it. The controller's figures come from the flow bench, which simulates the routed netlist of lpw_control with the model at tt on its trip input, from the rise of start to the fall of clk_req, and reads the activity into OpenSTA's report_power. The analog figures are the table above plus what the sleep bench's wake adds at 1 nA. lpw_control leaks 42.8 nW at the typical library.
+
+.. list-table::
+   :header-rows: 1
+
+   * - I (nA)
+     - analog
+     - lpw_control
+     - sum
+   * - 0.1
+     - 181
+     - 6.47e+03
+     - 6.65e+03
+   * - 1
+     - 33.9
+     - 810
+     - 844
+   * - 10
+     - 19.3
+     - 240
+     - 259
+
+At 10 readings a second at 1 nA the analog channel takes 1.3 nW from vdda and lpw_control 50.9 nW from vddd, most of it the controller's leakage, which flows whether the clock runs or not.
+
 Over-range
 ----------
 
@@ -774,15 +836,15 @@ One conversion of lipwmfront with lpw_control at 2 uA (bright bench, extracted r
    * - tt
      - 1
      - 0
-     - 9
+     - 7
    * - ss_1p08v_0c
      - 1
      - 0
-     - 9
+     - 7
    * - ff_1p32v_70c
      - 1
      - 0
-     - 9
+     - 7
 
 Layout
 ------

@@ -301,6 +301,7 @@ POWER_FIGURES = [("sleep", "sleep_dark_na", "asleep, dark (nA)"),
                  ("channel", "iavg_na", "mean current, continuous at 1 nA (nA)"),
                  ("channel", "iavg_10n_na", "mean current, continuous at 10 nA (nA)")]
 ENERGY_CURRENTS = [100e-12, 316e-12, 1e-9, 3.16e-9, 10e-9]
+READINGS_PER_SECOND = 10
 CONTROLLER_ENERGIES = [(100e-12, "controller_energy_100p_pj"), (1e-9, "controller_energy_pj"),
                        (10e-9, "controller_energy_10n_pj")]
 
@@ -473,6 +474,11 @@ def generated(run, schematic, curve_path, histogram_path, switch_run, config, ou
               "The analog figures are the table above plus what the sleep bench's wake adds at 1 nA. "
               f"lpw_control leaks {number(leakage, 3)} nW at the typical library.", ""]
     lines += table(["I (nA)", "analog", "lpw_control", "sum"], whole_rows)
+    analog_10sps = supplies["tt"] * bench_figure(run, "sleep", "tt", "power_10sps_na")
+    controller_10sps = READINGS_PER_SECOND * 1e-3 * bench_figure(run, "flow", "tt", "controller_energy_pj") + leakage
+    lines += [f"At {READINGS_PER_SECOND} readings a second at 1 nA the analog channel takes {number(analog_10sps, 3)} nW "
+              f"from vdda and lpw_control {number(controller_10sps, 3)} nW from vddd, most of it the controller's "
+              "leakage, which flows whether the clock runs or not.", ""]
 
     # bright light
     bright = [[corner] + [number(bench_figure(run, "bright", corner, name))
