@@ -2,7 +2,7 @@
 
 FLOW_WORK := build/flow
 FLOW_GDS := $(FLOW_WORK)/results/ihp-sg13g2/lpw_control/base/6_final.gds
-FLOW_SOURCES := rtl/lpw_control.sv flow/config.mk flow/constraint.sdc $(wildcard flow/*.tcl) flow/run.sh flow/metrics.py
+FLOW_SOURCES := rtl/lpw_control.sv rtl/lpw_clock_gate.sv flow/lpw_clock_gate.sv flow/config.mk flow/constraint.sdc $(wildcard flow/*.tcl) flow/run.sh flow/metrics.py
 
 .PHONY: flow flow-picture
 
