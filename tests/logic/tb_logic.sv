@@ -769,12 +769,7 @@ module tb_logic;
         #(3.0 * PERIOD);
         rst_n = 1'b1;
         release_time = $realtime;
-        await_edge0(1'b0, "after rst_n during a wake");
-        check(edge0 - release_time > (WAKE_CYCLES + RESET_CYCLES + 2) * PERIOD &&
-              edge0 - release_time <= (WAKE_CYCLES + RESET_CYCLES + 3) * PERIOD,
-              $sformatf("after rst_n during a wake: edge 0 %0t after release", edge0 - release_time));
-        await_result("after rst_n during a wake");
-        check_code("after rst_n during a wake");
+        convert_after_release(release_time, "after rst_n during a wake");
 
         // rst_n asserted mid-conversion, with an over-range result still shown
         begin_case("rst_n mid-conversion");
@@ -789,12 +784,7 @@ module tb_logic;
         #(3.0 * PERIOD);
         check(rst_sw === 1'b1 && boost_sw === 1'b0 && pw === 1'b0, "rst_n: reset holds after release");
         check(model.conversions == trips_before, "rst_n: the interrupted conversion never tripped");
-        await_edge0(1'b0, "after rst_n");
-        check(edge0 - release_time > (WAKE_CYCLES + RESET_CYCLES + 2) * PERIOD &&
-              edge0 - release_time <= (WAKE_CYCLES + RESET_CYCLES + 3) * PERIOD,
-              $sformatf("after rst_n: edge 0 %0t after release", edge0 - release_time));
-        await_result("after rst_n");
-        check_code("after rst_n");
+        convert_after_release(release_time, "after rst_n");
 
         // rst_n in a dark conversion after a timeout result
         begin_case("rst_n in the dark");
@@ -820,6 +810,17 @@ module tb_logic;
 
         finish_run();
     end
+
+    // After rst_n is released with start high, a full wake and reset come first; the reset
+    // synchroniser takes two or three clocks to pass the release on.
+    task automatic convert_after_release(input realtime released, input string name);
+        await_edge0(1'b0, name);
+        check(edge0 - released > (WAKE_CYCLES + RESET_CYCLES + 2) * PERIOD &&
+              edge0 - released <= (WAKE_CYCLES + RESET_CYCLES + 3) * PERIOD,
+              $sformatf("%s: edge 0 %0t after release", name, edge0 - released));
+        await_result(name);
+        check_code(name);
+    endtask
 
     // rst_n asserted inside the conversion that has just begun, then released
     task automatic interrupt(input realtime into, input realtime held, input string name);
