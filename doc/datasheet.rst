@@ -285,7 +285,7 @@ Limits of use
   flag, not a dark detector, because at 70 °C the dark current alone
   (41.5 pA) converts in about 3.3 ms (135 fC over 41.5 pA).
 - Over-range: above about 150 nA the detector trips before edge 9, and the
-  conversion ends with overrange set and a code of 9 or 10. Above I_RST
+  conversion ends with overrange set and a code of 7 or 8. Above I_RST
   (about 1.7 uA, given per corner in the model's table) the reset cannot hold
   pd up, and the same flag reports it. The bright bench runs one such
   conversion at 2 uA on transistors.

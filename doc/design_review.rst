@@ -382,3 +382,9 @@ was fixed in the plan, and no limit was eased.
      - The levels deck sweeps pd downward, starts its fine sweep above the
        hysteresis band and takes the noise at out1.
      - model bench at every corner (model_codes, model_time)
+   * - 35
+     - "Limits of use" in the datasheet gave over-range a code of 9 or 10, but
+       the count lags edge 0 by two clocks and stops at 7 or 8.
+     - false text
+     - Now 7 or 8.
+     - no requirement sets it
