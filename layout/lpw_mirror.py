@@ -44,7 +44,9 @@ GATE_TRACK_X = 1.6
 VSS_TOP = 0.9
 NMOS_Y = 1.9
 PMOS_Y = 3.2
-BUS_Y = 4.9
+# The bst bus is 0.4 um wide, so it keeps 0.22 um from the bottom tap's Metal1 (M1.e):
+# its top edge is at 5.05 um and the tap's Metal1 starts at 5.31 um.
+BUS_Y = 4.85
 NWELL_BOTTOM = 2.85
 SWITCH_OFFSET = 0.9
 BOOST_OFFSET = 3.0
