@@ -304,7 +304,7 @@ Limits of use
 Results
 -------
 
-The extracted figures come from `make signoff` at commit e299dcd, in which signoff simulated the extracted layout of lpw_core (Magic's capacitance extraction) with the schematic of lpw_driver. signoff labels these figures "schematic" in its own tables, because lpw_driver is in every bench. The schematic figures come from `make schematic-run` at commit e299dcd, the same benches on the schematic of lpw_core. The model's figures come from the model bench of the extracted run.
+The extracted figures come from `make signoff` at commit d71a915, in which signoff simulated the extracted layout of lpw_core (Magic's capacitance extraction) with the schematic of lpw_driver. signoff labels these figures "schematic" in its own tables, because lpw_driver is in every bench. The schematic figures come from `make schematic-run` at commit d71a915, the same benches on the schematic of lpw_core. The model's figures come from the model bench of the extracted run.
 
 .. list-table::
    :header-rows: 1
@@ -324,13 +324,13 @@ The extracted figures come from `make signoff` at commit e299dcd, in which signo
    * - linearity
      - %
      - ≤ 5
-     - 2.776 / 3.378
-     - 2.791 / 3.398
-     - 2.381 / 2.918
+     - 2.776 / 3.396
+     - 2.791 / 3.405
+     - 2.381 / 2.917
    * - swing_match
      - 
      - ≤ 0.02
-     - 0.008283 / 0.0076
+     - 0.008283 / 0.007594
      - – / –
      - – / –
    * - noise
@@ -354,9 +354,9 @@ The extracted figures come from `make signoff` at commit e299dcd, in which signo
    * - model_time
      - %
      - ≤ 3
-     - 0.3684 / 0.468
-     - 0.3758 / 0.4518
-     - 0.2819 / 0.3631
+     - 0.3684 / 0.4685
+     - 0.3758 / 0.4519
+     - 0.2819 / 0.3689
    * - convert_typical
      - counts
      - ≥ 640 and ≤ 1280
@@ -372,9 +372,9 @@ The extracted figures come from `make signoff` at commit e299dcd, in which signo
    * - reset_stability
      - deg
      - ≥ 60
-     - 94.1 / 93.51
-     - 84 / 81.33
-     - 95.79 / 95.51
+     - 94.1 / 93.52
+     - 84 / 81.36
+     - 95.79 / 95.52
    * - logic_bench
      - 
      - ≤ 0
@@ -408,7 +408,7 @@ The extracted figures come from `make signoff` at commit e299dcd, in which signo
    * - linearity_faint
      - %
      - ≤ 5
-     - 0.9422 / 0.8468
+     - 0.9422 / 0.8736
      - – / –
      - – / –
    * - noise_low
@@ -428,7 +428,7 @@ The extracted figures come from `make signoff` at commit e299dcd, in which signo
      - ≤ 5
      - – / –
      - – / –
-     - 2.679 / 3.211
+     - 2.679 / 3.228
    * - trip_edge
      - ns
      - ≤ 10
@@ -464,7 +464,7 @@ The extracted figures come from `make signoff` at commit e299dcd, in which signo
      - ≤ 250
      - 193.6 / 192.8
      - 189.8 / 189.1
-     - 216.9 / 217.3
+     - 216.9 / 217.4
    * - supply_10n
      - nA
      - ≤ 1000
@@ -475,7 +475,7 @@ The extracted figures come from `make signoff` at commit e299dcd, in which signo
      - nA
      - ≤ 10
      - 0.8041 / 0.7984
-     - 0.09163 / 0.0912
+     - 0.09163 / 0.09118
      - 9.932 / 9.887
    * - power_10sps_analog
      - nA
@@ -492,7 +492,7 @@ The extracted figures come from `make signoff` at commit e299dcd, in which signo
    * - wake_first
      - %
      - ≥ -0.5 and ≤ 0.5
-     - -0.0004919 / -0.0008174
+     - -0.0004919 / -0.0007356
      - -0.007042 / -0.003227
      - 0 / 7.341e-05
 
@@ -532,7 +532,7 @@ Operating point of lpw_sense alone, diode-connected, at the nominal I_INT (50 nA
 Switch leakage against length
 -----------------------------
 
-Off current of one 0.5 um wide sg13_lv NMOS at ff_1p32v_70c, gate and bulk at 0 V, drain at vdda and source at pd's trip level (0.154 V), from `signoff sim signoff/lipwmfront.toml switch_leakage --corner ff_1p32v_70c` at commit e299dcd.
+Off current of one 0.5 um wide sg13_lv NMOS at ff_1p32v_70c, gate and bulk at 0 V, drain at vdda and source at pd's trip level (0.154 V), from `signoff sim signoff/lipwmfront.toml switch_leakage --corner ff_1p32v_70c` at commit d71a915.
 
 .. list-table::
    :header-rows: 1
@@ -563,7 +563,7 @@ I·Δt against the diode current. The lines are the model (`make transfer-curve`
 
 .. image:: datasheet_swing.png
 
-Swing of 40 mismatch samples at tt, extracted run: mean 121.9 mV, sigma 0.926 mV (0.76 % of the mean, untrimmed).
+Swing of 40 mismatch samples at tt, extracted run: mean 121.9 mV, sigma 0.926 mV (0.759 % of the mean, untrimmed).
 
 The model's codes of 1000 conversions at 1 nA at tt, with its noise at pd (`make histogram`, histogram_1n.csv), have a mean of 976.5 and a sigma of 1.2 counts, from 972 to 980.
 
@@ -621,9 +621,9 @@ The edge bench of the extracted run drives pd with a source from 3 mV above the 
      - 0
      - 0
    * - trip cleared after edge 1 (ns)
-     - 70.7
+     - 70.8
      - 24.8
-     - 178
+     - 179
 
 Model against the transistors
 -----------------------------
@@ -646,12 +646,12 @@ model/lpw_model.sv is fitted at each corner from block runs of the extracted lpw
      - 104.5
      - 135.3
    * - t_0 (ns)
-     - 411.1
-     - 395.6
-     - 461.6
+     - 411
+     - 396
+     - 460.8
    * - k (ns at 1 nA)
      - 0
-     - 64.07
+     - 63.94
      - 0
    * - I_leak at the trip level (pA)
      - -0.01083
@@ -662,16 +662,16 @@ model/lpw_model.sv is fitted at each corner from block runs of the extracted lpw
      - -0.01473
      - 1.511
    * - noise at pd over the detector's band (uV rms)
-     - 150.4
-     - 122.9
-     - 178.3
+     - 150.5
+     - 123
+     - 178.4
    * - integration part (uV rms)
      - 108.7
      - 91.89
      - 135.6
    * - reset part (uV rms)
-     - 104
-     - 81.67
+     - 104.1
+     - 81.69
      - 115.9
    * - detector's noise band (kHz)
      - 361.3
@@ -682,13 +682,13 @@ model/lpw_model.sv is fitted at each corner from block runs of the extracted lpw
      - 1694
      - 1736
    * - worst residual of the delay fit (ns)
-     - 99.96
-     - 68.01
-     - 58.28
+     - 100.1
+     - 66.83
+     - 59.14
    * - k without its bound (ns at 1 nA)
-     - -69.37
-     - 64.07
-     - -30
+     - -69.58
+     - 63.94
+     - -31.16
    * - channel, first code at 10 nA
      - 100
      - 86
@@ -718,9 +718,9 @@ model/lpw_model.sv is fitted at each corner from block runs of the extracted lpw
      - 104.9
      - 135.7
    * - time error at 1 nA (%)
-     - 0.468
-     - 0.4518
-     - 0.3631
+     - 0.4685
+     - 0.4519
+     - 0.3689
 
 Sleep and power
 ---------------
@@ -736,11 +736,11 @@ Asleep, the channel draws only leakage from vdda. The sleep bench of the extract
      - ff_1p32v_70c
    * - asleep, dark (nA)
      - 0.7984
-     - 0.0912
+     - 0.09118
      - 9.887
    * - asleep, 10 nA (nA)
      - 0.7982
-     - 0.09085
+     - 0.09083
      - 9.886
    * - switch's worst gate voltage asleep at 10 nA (mV)
      - 1200
@@ -749,19 +749,19 @@ Asleep, the channel draws only leakage from vdda. The sleep bench of the extract
    * - charge of a wake, reset and 1 nA conversion (pC)
      - 28.29
      - 24.45
-     - 35.03
+     - 35.04
    * - mean current at ten conversions a second at 1 nA (nA)
      - 1.08
      - 0.3356
      - 10.22
    * - first conversion after a wake against the next (%)
-     - -0.0008174
+     - -0.0007356
      - -0.003227
      - 7.341e-05
    * - mean current, continuous at 1 nA (nA)
      - 192.8
      - 189.1
-     - 217.3
+     - 217.4
    * - mean current, continuous at 10 nA (nA)
      - 501.1
      - 483.8
@@ -787,7 +787,7 @@ The analog energy of one conversion with its reset, in pJ, drawn from vdda while
    * - 1
      - 32.1
      - 24.8
-     - 43.7
+     - 43.8
    * - 3.16
      - 20.9
      - 16.8

@@ -58,48 +58,48 @@ signoff/pending lists what stays open.
 
 <!-- results table: begin -->
 
-Copied by `make readme` from signoff's spec/table.md of `make signoff` at commit e299dcd.
+Copied by `make readme` from signoff's spec/table.md of `make signoff` at commit d71a915.
 
 build/signoff/lipwmfront/spec/table.md (verdict SIGNOFF OPEN):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| I times conversion time at 1 nA | at least 80, at most 160 | 121.68 | fC | tt | 121.68 | 121.68 | met on the schematic |
-| worst deviation of I times conversion time from its 1 nA value, 100 pA to 10 nA | at most 5 | 3.3985 | % | ss_1p08v_0c | 2.9178 | 3.3985 | met on the schematic |
-| sigma of the swing over its mean, untrimmed | at most 0.02 | 0.0076004 |  | tt, sigma/mean of 40 samples | 0.0076004 | 0.0076004 | met on the schematic |
-| noise at pd with reset kT/C, 1 Hz to 100 kHz, estimated from .noise | at most 500 | 156.16 | uV | ff_1p32v_70c | 103.49 | 156.16 | met on the schematic |
+| I times conversion time at 1 nA | at least 80, at most 160 | 121.66 | fC | tt | 121.66 | 121.66 | met on the schematic |
+| worst deviation of I times conversion time from its 1 nA value, 100 pA to 10 nA | at most 5 | 3.4052 | % | ss_1p08v_0c | 2.9166 | 3.4052 | met on the schematic |
+| sigma of the swing over its mean, untrimmed | at most 0.02 | 0.0075942 |  | tt, sigma/mean of 40 samples | 0.0075942 | 0.0075942 | met on the schematic |
+| noise at pd with reset kT/C, 1 Hz to 100 kHz, estimated from .noise | at most 500 | 156.2 | uV | ff_1p32v_70c | 103.5 | 156.2 | met on the schematic |
 | worst difference of two channel codes at 10 nA from the model's | at most 2 | 1 | counts | ss_1p08v_0c | 0 | 1 | met |
 | mean vdda current at 1 nA on transistors | at most 1000 | 192.81 | nA | tt | 192.81 | 192.81 | met on the schematic |
-| model conversion time at 1 nA against the transistors | at most 3 | 0.46801 | % | tt | 0.36313 | 0.46801 | met |
+| model conversion time at 1 nA against the transistors | at most 3 | 0.4685 | % | tt | 0.36889 | 0.4685 | met |
 | code at 1 nA, that is 80 to 160 fC at 8 MHz | at least 640, at most 1280 | 978 | counts | tt | 978 | 978 | met on the schematic |
 | second code at 10 nA | at least 48, at most 200 | 86 | counts | ss_1p08v_0c | 86 | 111 | met on the schematic |
-| phase margin of the reset loop | at least 60 | 81.327 | deg | ss_1p08v_0c | 81.327 | 95.511 | met on the schematic |
+| phase margin of the reset loop | at least 60 | 81.362 | deg | ss_1p08v_0c | 81.362 | 95.516 | met on the schematic |
 | failed checks of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack at the slow and fast corners with 5 % derate | at least 0 | 31.055 | ns | tt | 31.055 | 31.055 | met |
 | worst hold slack at the slow and fast corners with 5 % derate | at least 0 | 0.1144 | ns | tt | 0.1144 | 0.1144 | met |
 | violations left after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
-| as linearity, down to 10 pA | at most 5 | 0.84681 | % | tt | 0.84681 | 0.84681 | met on the schematic (stretch) |
-| as noise, to the lower bound | at most 300 | 156.16 | uV | ff_1p32v_70c | 103.49 | 156.16 | met on the schematic (stretch) |
+| as linearity, down to 10 pA | at most 5 | 0.8736 | % | tt | 0.8736 | 0.8736 | met on the schematic (stretch) |
+| as noise, to the lower bound | at most 300 | 156.2 | uV | ff_1p32v_70c | 103.5 | 156.2 | met on the schematic (stretch) |
 | g_m/I_D of the sensing transistor at I_RST over its value at I_INT | at least 0.85 | 0.87385 |  | ss_1p08v_0c | 0.87385 | 0.92013 | met on the schematic |
-| linearity from 100 pA to 10 nA over mismatch, mean plus three sigma | at most 5 | 3.2109 | % | ff_1p32v_70c, 3sigma of 40 samples | 2.5614 | 3.2109 | met on the schematic |
-| trip's 10 to 90 % rise, the worse of the 100 pA and 10 pA slopes | at most 10 | 56066 | ns | ff_1p32v_70c | 9580.7 | 56066 | missed on the schematic |
+| linearity from 100 pA to 10 nA over mismatch, mean plus three sigma | at most 5 | 3.2277 | % | ff_1p32v_70c, 3sigma of 40 samples | 2.5449 | 3.2277 | met on the schematic |
+| trip's 10 to 90 % rise, the worse of the 100 pA and 10 pA slopes | at most 10 | 56068 | ns | ff_1p32v_70c | 9581.4 | 56068 | missed on the schematic |
 | lpw_control's energy for one 1 nA conversion from a wake, typical library | at most 1000 | 810.31 | pJ | tt | 810.31 | 810.31 | met |
 | lpw_control's leakage, typical library | at most 50 | 42.766 | nW | tt | 42.766 | 42.766 | met |
 | over-range flag of a conversion at 2 uA on transistors | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | under-range flag of the same conversion | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| mean vdda current over the 1 nA cycle on transistors, reset included | at most 250 | 217.33 | nA | ff_1p32v_70c | 189.14 | 217.33 | met on the schematic |
-| mean vdda current over the second 10 nA cycle, reset included | at most 1000 | 555.37 | nA | ff_1p32v_70c | 483.82 | 555.37 | met on the schematic |
-| mean vdda current asleep, the worse of the dark and 10 nA, with the reference sinking | at most 10 | 9.8873 | nA | ff_1p32v_70c | 0.091204 | 9.8873 | met on the schematic |
+| mean vdda current over the 1 nA cycle on transistors, reset included | at most 250 | 217.35 | nA | ff_1p32v_70c | 189.13 | 217.35 | met on the schematic |
+| mean vdda current over the second 10 nA cycle, reset included | at most 1000 | 555.41 | nA | ff_1p32v_70c | 483.8 | 555.41 | met on the schematic |
+| mean vdda current asleep, the worse of the dark and 10 nA, with the reference sinking | at most 10 | 9.8873 | nA | ff_1p32v_70c | 0.091185 | 9.8873 | met on the schematic |
 | mean vdda current at ten 1 nA conversions a second, each from a wake, asleep between them | at most 2 | 1.08 | nA | tt | 1.08 | 1.08 | met on the schematic |
 | ten times the 10 nA code against the 1 nA code, channel bench | at least -5, at most 5 | 2.2495 | % | tt | 1.9284 | 2.2495 | met on the schematic |
-| first conversion after a wake against the next one, at 1 nA, from rst_sw to trip | at least -0.5, at most 0.5 | -0.0032273 | % | ss_1p08v_0c | -0.0032273 | 7.3413e-05 | met on the schematic |
+| first conversion after a wake against the next one, at 1 nA, from rst_sw to trip | at least -0.5, at most 0.5 | -0.0032273 | % | ss_1p08v_0c | -0.0032273 | 7.3414e-05 | met on the schematic |
 
 build/signoff/lipwmfront_core/spec/table.md (verdict SIGNOFF PASS):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| phase margin of the reset loop of lpw_core alone | at least 60 | 81.325 | deg | ss_1p08v_0c | 81.325 | 95.511 | met |
+| phase margin of the reset loop of lpw_core alone | at least 60 | 81.36 | deg | ss_1p08v_0c | 81.36 | 95.516 | met |
 | area of the drawn core, so that four channels fit a 60 um column pitch | at most 3600 | 2597.1 | um2 | the bounding box of lpw_core | 2597.1 | 2597.1 | met |
 
 <!-- results table: end -->
